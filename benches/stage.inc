@@ -14,11 +14,15 @@ rrefp  refp_src  vrefp 20
 rrefn  refn_src  vrefn 20
 ibias  vdd       ibias 20u
 
-* clock at 16 fs, rising through VDD/2 at (k + 1/2) tclk
-* A sine, as from a crystal oscillator, because a trapezoid puts a breakpoint on
-* every edge, which doubles the timepoints. The pin is a logic input, squared by
-* the controller's input bridge at VDD/2, so no source impedance is modelled.
-vclk   clk       0     sin({vdd/2} {vdd/2} {1/tclk} {tclk/2} 0 0)
+* clock at 16 fs, rising at (k + 1/2) tclk
+* A digital source, because the pin is a logic input of the controller: an
+* analog clock squared by a bridge reaches it only at the next analog timepoint,
+* which moved PH1E's fall by up to 231 ps from one conversion to the next. The
+* 30 ps stand for the first gate behind the pin.
+vclkc  clk_cntl  0     0
+aclk   clk_cntl  clk   clock_source
+.model clock_source d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5
++ init_phase=0 rise_delay=30p fall_delay=30p
 
 * reset released a quarter tick before the first rising edge
 vrst   rst_src   0     pwl(0 0 {tstart} 0 {tstart+40p} {vdd})

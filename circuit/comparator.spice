@@ -2,46 +2,52 @@
 * comparator.spice  StrongArm comparator with kickback neutralization
 * ==============================================================================
 
-.subckt comparator inp inn refp refn strobe outp outn vdd vss
+.subckt comparator inp inn refp refn hold hold_b strobe outp outn vdd vss m=1
 
-* Reference isolation
-* The taps reach the reference gates through 10 kOhm onto a local capacitor, so
-* each reference gate sees its own kickback much as X does (a held node) and the
-* ladder stays quiet. The capacitor is tuned against the sub-ADC bench with
-* 0.8 pF on each side of X.
-xriso_p  refp       refp_local vss  rppd     w=0.5u  l=19.19u         $ 10 kOhm, about 1.3 ns with its load
-xriso_n  refn       refn_local vss  rppd     w=0.5u  l=19.19u         $ matched to xriso_p
-xcloc_p  refp_local vss             cap_cmim w=6.5u  l=6.5u           $ 64 fF, X share of 53 fF plus 20 %
-xcloc_n  refn_local vss             cap_cmim w=6.5u  l=6.5u           $ matched to xcloc_p
+* Parameter m scales the input side: 1 for the mid-ladder comparators, 2 for
+* those whose references sit within two segments of a ladder end.
+
+* Held references
+* Each tap is sampled onto its reference gate while the X bus tracks X, and
+* held from before the strobe. A switch is 1/19 of a bus gate for each unit of
+* m, because the bus carries 19 units of input pairs, so both held nodes take
+* the same injection and the same kickback per volt.
+xsnp     refp       hold       refp_local refp sg13_lv_nmos w={0.8u*m} l=0.13u ng=1   $ 1/19 of a bus gate a unit
+xspp     refp       hold_b     refp_local refp sg13_lv_pmos w={1.6u*m} l=0.13u ng=1   $ 1/19 of a bus gate a unit
+xsnn     refn       hold       refn_local refn sg13_lv_nmos w={0.8u*m} l=0.13u ng=1   $ matched to xsnp
+xspn     refn       hold_b     refn_local refn sg13_lv_pmos w={1.6u*m} l=0.13u ng=1   $ matched to xspp
+xisop    refp       vdd        vss             isolbox      w=4u       l=4u            $ p-well of xsnp on its tap
+xison    refn       vdd        vss             isolbox      w=4u       l=4u            $ p-well of xsnn on its tap
 
 * Tail
-xtail    tail       strobe     vss  vss  sg13_lv_nmos w=4u    l=0.13u  ng=2   $ 20 mV at 0.4 mA, edge slow enough for dp
+xtail    tail       strobe     vss  vss  sg13_lv_nmos w={4u*m} l=0.13u  ng={2*m} $ 20 mV at 0.4 mA a unit, edge slow enough for dp
 
 * Input and reference pairs
-xinp     dp         inp        tail vss  sg13_lv_nmos w=5u    l=1u     ng=2   $ 5 um2 for 1.75 mV sigma
-xrefn    dp         refn_local tail vss  sg13_lv_nmos w=5u    l=1u     ng=2   $ equal to xinp, unit gain to the taps
-xinn     dn         inn        tail vss  sg13_lv_nmos w=5u    l=1u     ng=2   $ 5 um2 for 1.75 mV sigma
-xrefp    dn         refp_local tail vss  sg13_lv_nmos w=5u    l=1u     ng=2   $ equal to xinn
+xinp     dp         inp        tail vss  sg13_lv_nmos w={5u*m} l=1u     ng={2*m}  $ 5 um2 for 1.75 mV sigma
+xrefn    dp         refn_local tail vss  sg13_lv_nmos w={5u*m} l=1u     ng={2*m}  $ equal to xinp, unit gain to the taps
+xinn     dn         inn        tail vss  sg13_lv_nmos w={5u*m} l=1u     ng={2*m}  $ 5 um2 for 1.75 mV sigma
+xrefp    dn         refp_local tail vss  sg13_lv_nmos w={5u*m} l=1u     ng={2*m}  $ equal to xinn
 
 * Cross-coupled neutralization
-xneu_inp dn         inp        dn   vss  sg13_lv_nmos w=1u    l=0.13u  ng=1   $ overlap coupling, little channel
-xneu_inn dp         inn        dp   vss  sg13_lv_nmos w=1u    l=0.13u  ng=1   $ mirror of xneu_inp
-xneu_rfp dp         refp_local dp   vss  sg13_lv_nmos w=1u    l=0.13u  ng=1   $ mirror of xneu_inp
-xneu_rfn dn         refn_local dn   vss  sg13_lv_nmos w=1u    l=0.13u  ng=1   $ mirror of xneu_inp
+xneu_inp dn         inp        dn   vss  sg13_lv_nmos w={1u*m} l=0.13u  ng={m}  $ overlap coupling, little channel
+xneu_inn dp         inn        dp   vss  sg13_lv_nmos w={1u*m} l=0.13u  ng={m}  $ mirror of xneu_inp
+xneu_rfp dp         refp_local dp   vss  sg13_lv_nmos w={1u*m} l=0.13u  ng={m}  $ mirror of xneu_inp
+xneu_rfn dn         refn_local dn   vss  sg13_lv_nmos w={1u*m} l=0.13u  ng={m}  $ mirror of xneu_inp
 
 * Channel charge compensation
 * These devices shed their channel when STROBE rises, while the pairs build
-* theirs, so half of the pairs' signal-dependent gate charge never reaches X.
-xcmp_inp strobe     inp        strobe vss sg13_lv_nmos w=2.5u l=1u     ng=1   $ half of the xinp channel
-xcmp_inn strobe     inn        strobe vss sg13_lv_nmos w=2.5u l=1u     ng=1   $ half of the xinn channel
-xcmp_rfp strobe     refp_local strobe vss sg13_lv_nmos w=2.5u l=1u     ng=1   $ same as X side, keeps symmetry
-xcmp_rfn strobe     refn_local strobe vss sg13_lv_nmos w=2.5u l=1u     ng=1   $ same as X side, keeps symmetry
+* theirs, so half of the pairs' signal-dependent gate charge never reaches the
+* held nodes.
+xcmp_inp strobe     inp        strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ half of the xinp channel
+xcmp_inn strobe     inn        strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ half of the xinn channel
+xcmp_rfp strobe     refp_local strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ same as X side, keeps symmetry
+xcmp_rfn strobe     refn_local strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ same as X side, keeps symmetry
 
 * Integration nodes
 * The pairs push channel charge into dp and dn as the tail falls. Without these
 * capacitors dp reaches 1.69 V at ff_hot, above the 1.6 V terminal limit.
-xcdp     dp         vss             cap_cmim w=4.4u  l=4.4u           $ 30 fF, dp peak 1.5 V at 1.32 V
-xcdn     dn         vss             cap_cmim w=4.4u  l=4.4u           $ matched to xcdp
+xcdp     dp         vss             cap_cmim w={4.4u*sqrt(m)} l={4.4u*sqrt(m)} $ 30 fF a unit, dp peak 1.5 V at 1.32 V
+xcdn     dn         vss             cap_cmim w={4.4u*sqrt(m)} l={4.4u*sqrt(m)} $ matched to xcdp
 
 * Latch
 xlatn_p  latp       latn       dp   vss  sg13_lv_nmos w=6u    l=0.4u   ng=3   $ 2.4 um2, about 1.6 mV at the input

@@ -12,11 +12,21 @@ xn  out in vss vss sg13_lv_nmos w={wn} l={l} ng={max(1, ceil(wn/4e-6 - 1e-3))}
 .ends drivers_inv
 
 * ------------------------------------------------------------------------------
+* Two-input NOR
+* ------------------------------------------------------------------------------
+.subckt drivers_nor2 a b out vdd vss
+xpa  mid a   vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xpb  out b   mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xna  out a   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnb  out b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends drivers_nor2
+
+* ------------------------------------------------------------------------------
 * Driver bank
 * ------------------------------------------------------------------------------
-.subckt drivers ph1s_in ph1_in ph1e_in ph2_in strobe_in calp7_in calp8_in calp9_in caln7_in caln8_in
-+ caln9_in ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph2 ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7
-+ cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd vss
+.subckt drivers ph1s_in ph1_in ph1e_in ph1h_in ph2_in strobe_in calp7_in calp8_in calp9_in caln7_in
++ caln8_in caln9_in ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h ph2 ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8
++ cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd vss
 
 * top-plate reset phase, 320 fF on ph1e_b and 160 fF of dummies on ph1e
 xe1  ph1e_in  e1      vdd vss drivers_inv wn=1u   wp=2u
@@ -33,6 +43,19 @@ xs5  s4       s5      vdd vss drivers_inv wn=1u   wp=2u
 xs6  s5       s6      vdd vss drivers_inv wn=1u   wp=2u
 xs7  s6       ph1s_b  vdd vss drivers_inv wn=2u   wp=4u
 xs8  ph1s_b   ph1s    vdd vss drivers_inv wn=2u   wp=4u
+
+* bus hold phase
+* PH1H stays high while PH1S, delayed by two more stages, is high, so the bus
+* gates open after the samplers at every corner. In calibration PH1S stays low
+* and the chain alone sets the fall.
+xh1  ph1h_in  h1      vdd vss drivers_inv wn=1u   wp=2u
+xh2  h1       h2      vdd vss drivers_inv wn=1u   wp=2u
+xh3  h2       h3      vdd vss drivers_inv wn=1u   wp=2u
+xh4  h3       h4      vdd vss drivers_inv wn=1u   wp=2u
+xh5  ph1s     q1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channel sets the gap
+xh6  q1       q2      vdd vss drivers_inv wn=1u   wp=2u
+xh7  h4       q2      hb      vdd vss drivers_nor2
+xh8  hb       ph1h    vdd vss drivers_inv wn=2u   wp=4u
 
 * amplifier phases, 150 fF on ph1 and 200 fF on ph1_b
 xa1  ph1_in   a1      vdd vss drivers_inv wn=1u   wp=2u

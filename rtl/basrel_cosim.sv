@@ -4,12 +4,14 @@
 `timescale 1ps/1ps
 
 // ngspice's Icarus shim keeps each port in one 32-bit word, so the 40 inputs
-// are split over two vectors, control first. Both simulators then see the same
-// port order, because Verilator also lists its narrower vector first.
+// are split over two vectors, control first, and the 33 outputs over two,
+// clocked first. Both simulators then see the same port order, because
+// Verilator also lists its narrower vector first.
 module basrel_cosim (
     input  logic [9:0]  in_ctrl,
     input  logic [29:0] in_cmp,
-    output logic [31:0] out_vec
+    output logic [15:0] out_clocked,
+    output logic [16:0] out_select
 );
 
   basrel_ctrl ctrl (
@@ -20,16 +22,17 @@ module basrel_cosim (
     .cal_level (in_ctrl[2:0]),
     .cmp_p     (in_cmp[29:15]),
     .cmp_n     (in_cmp[14:0]),
-    .ph1       (out_vec[31]),
-    .ph1s      (out_vec[30]),
-    .ph1e      (out_vec[29]),
-    .ph2       (out_vec[28]),
-    .strobe    (out_vec[27]),
-    .sel       (out_vec[26:11]),
-    .boost     (out_vec[10]),
-    .cal_p     (out_vec[9:7]),
-    .cal_n     (out_vec[6:4]),
-    .code      (out_vec[3:0])
+    .ph1       (out_clocked[15]),
+    .ph1s      (out_clocked[14]),
+    .ph1e      (out_clocked[13]),
+    .ph1h      (out_clocked[12]),
+    .ph2       (out_clocked[11]),
+    .strobe    (out_clocked[10]),
+    .cal_p     (out_clocked[9:7]),
+    .cal_n     (out_clocked[6:4]),
+    .code      (out_clocked[3:0]),
+    .sel       (out_select[16:1]),
+    .boost     (out_select[0])
   );
 
 endmodule

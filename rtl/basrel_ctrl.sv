@@ -14,6 +14,7 @@ module basrel_ctrl (
     output logic        ph1,
     output logic        ph1s,
     output logic        ph1e,
+    output logic        ph1h,
     output logic        ph2,
     output logic        strobe,
     output logic [15:0] sel,
@@ -37,20 +38,26 @@ module basrel_ctrl (
   logic [2:0]  gate_p;
   logic [2:0]  gate_n;
   logic [3:0]  select_code;
+  logic        sample_input;
 
   // ----------------------------------------------------------------------------
   // Calibration gate decode
   // ----------------------------------------------------------------------------
-  // Bit 0 is tap 7, bit 1 tap 8, bit 2 tap 9. Levels 5 to 7 fall back to level 2.
+  // Bit 0 is tap 7, bit 1 tap 8, bit 2 tap 9. Levels 5 and 6 fall back to level
+  // 2. Level 7 closes no gate: the samplers take the input, and only the code is
+  // forced, which steps X from the input to any tap.
   always_comb begin
     case (cal_level)
       3'd0:    begin gate_p = 3'b001; gate_n = 3'b100; end
       3'd1:    begin gate_p = 3'b001; gate_n = 3'b010; end
       3'd3:    begin gate_p = 3'b100; gate_n = 3'b010; end
       3'd4:    begin gate_p = 3'b100; gate_n = 3'b001; end
+      3'd7:    begin gate_p = 3'b000; gate_n = 3'b000; end
       default: begin gate_p = 3'b010; gate_n = 3'b010; end
     endcase
   end
+
+  assign sample_input = !cal || cal_level == 3'd7;
 
   // ----------------------------------------------------------------------------
   // Rising-edge sequencer
@@ -76,7 +83,7 @@ module basrel_ctrl (
       // sample phase and calibration setup
       if (tick == 4'd0) begin
         ph1           <= 1'b1;
-        ph1s          <= !cal;
+        ph1s          <= sample_input;
         cal_mode      <= cal;
         cal_code_held <= cal_code;
         cal_p         <= cal ? gate_p : 3'b000;
@@ -101,8 +108,10 @@ module basrel_ctrl (
     end
   end
 
-  // PH1E leaves the controller with PH1; its drivers give it the lead.
+  // PH1E and PH1H leave the controller with PH1. Their drivers give PH1E its
+  // lead and make PH1H wait for the samplers to open.
   assign ph1e = ph1;
+  assign ph1h = ph1;
 
   // ----------------------------------------------------------------------------
   // Falling-edge sequencer
@@ -117,7 +126,7 @@ module basrel_ctrl (
     end else begin
       if (open_ph2) begin
         ph2         <= 1'b1;
-        strobe_hold <= !cal_mode;
+        strobe_hold <= 1'b1;
       end else if (close_ph2) begin
         ph2  <= 1'b0;
         code <= select_code;
@@ -248,10 +257,11 @@ module basrel_select (
   assign all_done    = &(cmp_p | cmp_n);
   assign select_open = all_done | timeout;
 
-  // held code in calibration
+  // In calibration the comparators still fire, and the held code waits for them
+  // as a conversion's code would, so the DAC steps with a conversion's timing.
   always_comb begin
     for (int j = 0; j < 16; j++)
-      sel[j] = ph2 & (cal_mode ? (cal_code_held == 4'(j)) : (select_open & step[j]));
+      sel[j] = ph2 & select_open & (cal_mode ? (cal_code_held == 4'(j)) : step[j]);
   end
 
   // BOOST is taken from the selects so that it never leads them.

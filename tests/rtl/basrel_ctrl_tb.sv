@@ -28,7 +28,7 @@ module basrel_ctrl_tb;
   logic [2:0]  cal_level;
   logic [15:1] cmp_p;
   logic [15:1] cmp_n;
-  logic        ph1, ph1s, ph1e, ph2, strobe, boost;
+  logic        ph1, ph1s, ph1e, ph1h, ph2, strobe, boost;
   logic [15:0] sel;
   logic [2:0]  cal_p, cal_n;
   logic [3:0]  code;
@@ -44,6 +44,7 @@ module basrel_ctrl_tb;
     .ph1       (ph1),
     .ph1s      (ph1s),
     .ph1e      (ph1e),
+    .ph1h      (ph1h),
     .ph2       (ph2),
     .strobe    (strobe),
     .sel       (sel),
@@ -164,15 +165,15 @@ module basrel_ctrl_tb;
   end
 
   // clocked outputs move only on clock edges
-  always @(ph1, ph1s, ph1e, ph2, strobe, cal_p, cal_n, code)
+  always @(ph1, ph1s, ph1e, ph1h, ph2, strobe, cal_p, cal_n, code)
     if (rst_n === 1'b1 && model_on)
       check($time - last_edge <= lag_ps, "clocked output changed between clock edges");
 
   // non-overlap of the two phases
-  always @(ph1, ph1s, ph1e, ph2)
+  always @(ph1, ph1s, ph1e, ph1h, ph2)
     if (model_on)
-      check(!(ph2 === 1'b1 && (ph1 === 1'b1 || ph1s === 1'b1 || ph1e === 1'b1)),
-            "ph2 overlaps ph1, ph1s or ph1e");
+      check(!(ph2 === 1'b1 && (ph1 === 1'b1 || ph1s === 1'b1 || ph1e === 1'b1 || ph1h === 1'b1)),
+            "ph2 overlaps ph1, ph1s, ph1e or ph1h");
 
   // select one-hot or zero, and held while enabled
   always @(sel) begin
@@ -193,19 +194,26 @@ module basrel_ctrl_tb;
     end
 
   // unknown outputs once reset has been applied
-  always @(ph1, ph1s, ph1e, ph2, strobe, sel, boost, cal_p, cal_n, code)
-    if (reset_seen && $isunknown({ph1, ph1s, ph1e, ph2, strobe, sel, boost, cal_p, cal_n, code})) begin
+  always @(ph1, ph1s, ph1e, ph1h, ph2, strobe, sel, boost, cal_p, cal_n, code)
+    if (reset_seen && outputs_unknown()) begin
       unknown_outputs++;
       $display("UNKNOWN %0t ps  conversion %0d (%s): an output is x or z", $time, conversion, case_name);
     end
 
+  // Icarus 13 returns 1 from $isunknown on some known concatenations (seen with
+  // widths of 10 and 49 bits), so a reduction XOR, which is x for any x or z
+  // bit, stands in for it.
+  function automatic bit outputs_unknown();
+    return (^{ph1, ph1s, ph1e, ph1h, ph2, strobe, sel, boost, cal_p, cal_n, code}) === 1'bx;
+  endfunction
+
   task automatic check_outputs_zero(input string when);
     checks++;
-    if ($isunknown({ph1, ph1s, ph1e, ph2, strobe, sel, boost, cal_p, cal_n, code})) begin
+    if (outputs_unknown()) begin
       unknown_outputs++;
       $display("UNKNOWN %0t ps  (%s): an output is x or z", $time, when);
     end
-    check({ph1, ph1s, ph1e, ph2, strobe, sel, boost, cal_p, cal_n, code} == '0,
+    check({ph1, ph1s, ph1e, ph1h, ph2, strobe, sel, boost, cal_p, cal_n, code} == '0,
           $sformatf("outputs not all 0 %s", when));
   endtask
 
@@ -218,6 +226,7 @@ module basrel_ctrl_tb;
       1:       return {3'b001, 3'b010};    // p tap 7, n tap 8
       3:       return {3'b100, 3'b010};    // p tap 9, n tap 8
       4:       return {3'b100, 3'b001};    // p tap 9, n tap 7
+      7:       return {3'b000, 3'b000};    // input sampled, code forced
       default: return {3'b010, 3'b010};    // p tap 8, n tap 8
     endcase
   endfunction
@@ -286,13 +295,15 @@ module basrel_ctrl_tb;
 
       expect_ph1    = (h <= 13);
       expect_ph2    = (h >= 15 && h <= 30);
-      expect_strobe = (h >= 15 && !cal_mode);
+      expect_strobe = (h >= 15);
       expect_boost  = expect_ph2 && ($time >= expected_enable);
       expect_gates  = (cal_mode && expect_ph1) ? gates_for(level) : 6'b0;
 
       check(ph1 === expect_ph1,  $sformatf("ph1 %b at half tick %0d", ph1, h));
       check(ph1e === expect_ph1, $sformatf("ph1e %b at half tick %0d", ph1e, h));
-      check(ph1s === (expect_ph1 && !cal_mode), $sformatf("ph1s %b at half tick %0d", ph1s, h));
+      check(ph1h === expect_ph1, $sformatf("ph1h %b at half tick %0d", ph1h, h));
+      check(ph1s === (expect_ph1 && (!cal_mode || level == 7)),
+            $sformatf("ph1s %b at half tick %0d", ph1s, h));
       check(ph2 === expect_ph2,  $sformatf("ph2 %b at half tick %0d", ph2, h));
       check(strobe === expect_strobe, $sformatf("strobe %b at half tick %0d", strobe, h));
       check({cal_p, cal_n} === expect_gates,
@@ -429,14 +440,26 @@ module basrel_ctrl_tb;
       normal($sformatf("code %0d", j), j, ENABLE_DONE, slowest_delay());
     end
 
-    // calibration, every level, inputs changed during the conversion
+    // Calibration, every level, inputs changed during the conversion. The
+    // comparators fire as in a conversion, and the forced select waits for them.
     comparators_nominal();
     vin_mv = level_for(8);
     for (int level = 0; level < 8; level++)
       convert($sformatf("calibration level %0d", level), 1'b1, (level * 5 + 3) % 16, level,
-              0, ENABLE_PH2, 0, 1'b1, -1);
-    convert("calibration code 0", 1'b1, 0, 2, 0, ENABLE_PH2, 0, 1'b0, -1);
-    convert("calibration code 15", 1'b1, 15, 4, 0, ENABLE_PH2, 0, 1'b0, -1);
+              0, ENABLE_DONE, slowest_delay(), 1'b1, -1);
+    convert("calibration code 0", 1'b1, 0, 2, 0, ENABLE_DONE, slowest_delay(), 1'b0, -1);
+    convert("calibration code 15", 1'b1, 15, 4, 0, ENABLE_DONE, slowest_delay(), 1'b0, -1);
+    convert("forced code 0 on a sampled input", 1'b1, 0, 7, 0, ENABLE_DONE, slowest_delay(),
+            1'b0, -1);
+
+    // calibration with one late and one stuck comparator
+    comparators_nominal();
+    cmp_delay[3] = 3800;
+    convert("calibration, late comparator 3", 1'b1, 9, 1, 0, ENABLE_DONE, 3800, 1'b0, -1);
+    comparators_nominal();
+    cmp_stuck[8] = 1'b1;
+    convert("calibration, comparator 8 never resolves", 1'b1, 5, 3, 0, ENABLE_TIMEOUT, 0, 1'b0, -1);
+    comparators_nominal();
 
     // back to normal conversions after calibration
     vin_mv = level_for(9);
@@ -447,7 +470,7 @@ module basrel_ctrl_tb;
     convert("reset at tick 10", 1'b0, 0, 0, 13, ENABLE_DONE, slowest_delay(), 1'b0, 20);
     normal("first conversion after reset", 13, ENABLE_DONE, slowest_delay());
     vin_mv = level_for(2);
-    convert("reset in calibration at tick 3", 1'b1, 11, 3, 0, ENABLE_PH2, 0, 1'b0, 6);
+    convert("reset in calibration at tick 3", 1'b1, 11, 3, 0, ENABLE_DONE, slowest_delay(), 1'b0, 6);
     normal("code 2 after reset", 2, ENABLE_DONE, slowest_delay());
 
     // summary
