@@ -15,7 +15,7 @@ xn  out in vss vss sg13_lv_nmos w={wn} l={l} ng={max(1, ceil(wn/4e-6 - 1e-3))}
 * Boosted select
 * ------------------------------------------------------------------------------
 * The gate line is precharged to VDD while the shared plate line is low, and is
-* lifted by 0.09 to 0.14 VDD when the plate rises. Lines that are not selected are held
+* lifted by 0.11 to 0.2 VDD when the plate rises. Lines that are not selected are held
 * at ground by their pull-down, so the plate's kick on them is absorbed there.
 * While boosted, the precharge PMOS drain sits up to 0.25 V above its n-well,
 * which leaks under 1 pA.
@@ -25,7 +25,7 @@ xinvn  gate_b sel    vss    vss  sg13_lv_nmos w=3u  l=0.13u ng=1
 xpre   mid    gate_b vdd    vdd  sg13_lv_pmos w=6u  l=0.13u ng=2   $ precharge 70 fF in 150 ps
 xcut   gate   plate  mid    vdd  sg13_lv_pmos w=6u  l=0.13u ng=2   $ opens as the plate rises
 xhold  gate   gate_b vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=1   $ holds unselected lines down
-xlift  plate  gate               cap_cmim     w=3u  l=3u           $ 14 fF, 0.09 to 0.14 VDD of lift
+xlift  plate  gate               cap_cmim     w=4.5u l=4.5u         $ 30 fF, 0.15 to 0.2 VDD of lift
 cwire  gate   vss    10f                                           $ wire estimate
 .ends selects_line
 

@@ -34,8 +34,8 @@ SEGMENT_W_UM, SEGMENT_L_UM = 40.0, 9.2
 # ------------------------------------------------------------------------------
 NMOS_W_UM, PMOS_W_UM = 16.0, 32.0
 # corner: section, temperature, supply, gate lift measured by selects.py
-CORNERS = {"tt": ("mos_tt", 27, 1.2, 1.11), "ss_cold": ("mos_ss", -10, 1.08, 1.14),
-           "ff_hot": ("mos_ff", 85, 1.32, 1.09)}
+CORNERS = {"tt": ("mos_tt", 27, 1.2, 1.148), "ss_cold": ("mos_ss", -10, 1.08, 1.197),
+           "ff_hot": ("mos_ff", 85, 1.32, 1.106)}
 
 # ------------------------------------------------------------------------------
 # X settling model

@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = gmid.MODELS
 CORNERS = {"tt": ("tt", "typ", 27, 1.2), "ss_cold": ("ss", "wcs", -10, 1.08),
            "ff_hot": ("ff", "bcs", 85, 1.32)}
-LIFT_FF = 14.0
+LIFT_FF = 30.4
 LIMIT_V = 1.6
 
 
@@ -74,7 +74,7 @@ def measure(corner):
 
 
 def main():
-    print(f"lift capacitor 3 x 3 um cap_cmim: {LIFT_FF:.0f} fF")
+    print(f"lift capacitor 4.5 x 4.5 um cap_cmim: {LIFT_FF:.0f} fF")
     for corner, (_, _, _, vdd) in CORNERS.items():
         values = measure(corner)
         lift = values["level"] / vdd - 1
