@@ -1,65 +1,71 @@
-Basrel MDAC loop stability in the amplify phase
+Basrel MDAC loop stability in the amplify phase at three residues
 * ==============================================================================
 * stability.sp  MDAC loop gains in PH2 by Tian's method
 * ==============================================================================
 .include $ROOT/circuit/mdac.spice
 
-.param tconv = {1u / fs_msps}
-.param tick  = {tconv / 16}
-.param edge  = 80p
-.param xinp  = {vcm + 15.625m}
-.param xinn  = {vcm - 15.625m}
-.param xdacp = {vcm}
-.param xdacn = {vcm - 31.25m}
-.param rpath = 1T
-.param dtp = 0
-.param dtn = 0
-.param dcp = 0
-.param dcn = 0
-.csparam tconv = {tconv}
-.csparam tick  = {tick}
+.param tconv  = {1u / fs_msps}
+.param tick   = {tconv / 16}
+.param edge   = 60p
+.param vd     = 0
+.param rpath  = 1T
+.param dtp    = 0
+.param dtn    = 0
+.param dcp    = 0
+.param dcn    = 0
+.param dg     = 0
+.param warmup = 6
+.csparam tconv  = {tconv}
+.csparam tick   = {tick}
+.csparam tsample = {warmup * tconv + 15 * tick}
 
 * ------------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and input
 * ------------------------------------------------------------------------------
-vdd    vdd    0      {vdd}
-vss    vss    0      0
-vrefp  vrefps 0      {vrefp}
-rrefp  vrefps vrefp  20
-vcmt   vcms   0      {vcm}
-rcmt   vcms   vcm    260
-iib    vdd    nib    20u
-rib    nib    ibias  100k
+vdd    vdd      0      {vdd}
+vrefp  refp_src 0      {vrefp}
+vrefn  refn_src 0      {vrefn}
+rrefp  refp_src vrefp  20
+rrefn  refn_src vrefn  20
+ibias  vdd      ibias  20u
+vinp   inp_src  0      {vcm + vd / 2}
+vinn   inn_src  0      {vcm - vd / 2}
+rinp   inp_src  inp    50
+rinn   inn_src  inn    50
 
 * ------------------------------------------------------------------------------
-* Phases
+* Controller levels
 * ------------------------------------------------------------------------------
-* Clocked in the transient; the dc values hold PH2 for the operating point and AC.
-vph1   ph1    0  dc 0     pulse(0 {vdd} 0 {edge} {edge} {7*tick+60p} {tconv})
-vph1b  ph1_b  0  dc {vdd} pulse({vdd} 0 0 {edge} {edge} {7*tick+60p} {tconv})
-vph1e  ph1e   0  dc 0     pulse(0 {vdd} 0 {edge} {edge} {7*tick} {tconv})
-vph1eb ph1e_b 0  dc {vdd} pulse({vdd} 0 0 {edge} {edge} {7*tick} {tconv})
-vph2   ph2    0  dc {vdd} pulse(0 {vdd} {7.5*tick} {edge} {edge} {8*tick-edge} {tconv})
-vph2b  ph2_b  0  dc 0     pulse({vdd} 0 {7.5*tick} {edge} {edge} {8*tick-edge} {tconv})
+* Clocked in the transient; the dc values hold the PH2 state, with code 8
+* selected, for the operating point and AC.
+vph1   ph1_in   0  dc 0     pulse(0 {vdd} 0 {edge} {edge} {7*tick} {tconv})
+vph2   ph2_in   0  dc {vdd} pulse(0 {vdd} {7.5*tick} {edge} {edge} {8*tick-edge} {tconv})
+vsel   sel_in   0  dc {vdd} pulse(0 {vdd} {8.5*tick} {edge} {edge} {7*tick+0.45n} {tconv})
 
 * ------------------------------------------------------------------------------
-* Node X
+* Stage without the sub-ADC
 * ------------------------------------------------------------------------------
-* Sampled input of 31.25 mV, then code 8 (taps 8 and 7), so the residue is zero.
-vxp    xps    0  dc {xdacp} pulse({xinp} {xdacp} {8.5*tick} {edge} {edge} {7*tick-edge} {tconv})
-vxn    xns    0  dc {xdacn} pulse({xinn} {xdacn} {8.5*tick} {edge} {edge} {7*tick-edge} {tconv})
-rxp    xps    xp     250
-rxn    xns    xn     250
+* The comparators sit behind the open bus gates in PH2, so only the gates load X.
+xdrv   ph1_in ph1_in ph1_in ph1_in ph2_in 0 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h
++      ph2 ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
+xsel   sel_in 0 0 0 0 0 0 0 0 sel_in 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
++      g15 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 vdd 0 selects
+xsmpp  inp xp ph1s ph1s_b vdd 0 bootstrap_switch
+xsmpn  inn xn ph1s ph1s_b vdd 0 bootstrap_switch
+xdac   vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 xp xn g0 g1 g2 g3 g4 g5 g6 g7
++      g8 g9 g10 g11 g12 g13 g14 g15 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14
++      gb15 cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
+xbus   xp xn busp busn ph1h hg hg_b vdd 0 bus_switch
 
 * ------------------------------------------------------------------------------
 * MDAC
 * ------------------------------------------------------------------------------
 * The cells are joined as in the mdac parent, with Tian probes at the OTA
 * outputs for the differential and the common-mode loop.
-xcore  xp     xn     tp     tn   outp outn vrefp ph1 ph1_b ph1e ph1e_b vdd vss mdac_core
-xota   tn     tp     oap    oan  ctrl vbfold vbpc vbnc ibias vbp2 ph1 ph1_b vdd vss ota
-xcmfb  outp   outn   ctrl   vcm  vbc  ph1 ph1_b ph2 ph2_b vdd vss cmfb
-xbias  ibias  vbfold vbpc   vbnc vbc  vbp2 vdd vss bias
+xcore  xp     xn     tp     tn   outp outn vrefp ph1 ph1_b ph1e ph1e_b vdd 0 mdac_core
+xota   tn     tp     oap    oan  ctrl vbfold vbpc vbnc ibias vbp2 ph1 ph1_b vdd 0 ota
+xcmfb  outp   outn   ctrl   t8   vbc  ph1 ph1_b ph2 ph2_b vdd 0 cmfb
+xbias  ibias  vbfold vbpc   vbnc vbc  vbp2 vdd 0 bias
 
 vprp   outp   oap    dc 0 ac 0
 vprn   outn   oan    dc 0 ac 0
@@ -67,8 +73,8 @@ iinp   0      outp   dc 0 ac 0
 iinn   0      outn   dc 0 ac 0
 
 * back-end load
-xclp   outp   vss    cap_cmim w=16.28u l=16.28u
-xcln   outn   vss    cap_cmim w=16.28u l=16.28u
+xclp   outp   0      cap_cmim w=16.3u l=16.3u
+xcln   outn   0      cap_cmim w=16.3u l=16.3u
 
 * ------------------------------------------------------------------------------
 * DC paths of floating nodes
@@ -76,11 +82,11 @@ xcln   outn   vss    cap_cmim w=16.28u l=16.28u
 * The summing nodes return through the differential output, with their common
 * mode held at the transient's level; tied to the outputs they would also admit
 * a latched state with the input pair off. The control node returns to the
-* output common mode. Each path has a source set from the transient, so the
-* operating point keeps both loops closed at DC. The paths are 1 TOhm in the
-* transient and 10 MOhm for the operating point and AC (open above 100 kHz),
-* because the off switches leak some pA and would pull a node held by 1 TOhm
-* far from its transient level.
+* output common mode, and the boosted select line to its lifted level. Each
+* path has a source set from the transient, so the operating point keeps both
+* loops closed at DC. The paths are 1 TOhm in the transient and 10 MOhm for the
+* operating point and AC (open above 100 kHz), because the off switches leak
+* some pA and would pull a node held by 1 TOhm far from its transient level.
 etp    ptp1   0      outp   outn 0.5
 vdtp   ptp    ptp1   dc {dtp}
 rdtp   tp     ptp    {rpath}
@@ -91,194 +97,250 @@ rdcp   ctrl   pcp    {2*rpath}
 vdcp   pcp    outp   dc {dcp}
 rdcn   ctrl   pcn    {2*rpath}
 vdcn   pcn    outn   dc {dcn}
+vdg    pg     0      dc {dg}
+rdg    g8     pg     {rpath}
 
 * Node guesses for the operating point, replaced by the transient's levels
 * before it runs. Without them the operating point can settle elsewhere.
-.param n_tp     = {vrefp}
-.param n_tn     = {vrefp}
-.param n_outp   = {vcm}
-.param n_outn   = {vcm}
-.param n_ctrl   = {vdd-0.75}
-.param n_o1p    = 0.5
-.param n_o1n    = 0.5
-.param n_fp     = {vdd-0.28}
-.param n_fn     = {vdd-0.28}
-.param n_tail   = 0.35
-.param n_gtail  = 0.45
+.param n_tp    = {vrefp}
+.param n_tn    = {vrefp}
+.param n_outp  = {vcm}
+.param n_outn  = {vcm}
+.param n_ctrl  = {vdd-0.75}
+.param n_o1p   = 0.5
+.param n_o1n   = 0.5
+.param n_fp    = {vdd-0.28}
+.param n_fn    = {vdd-0.28}
+.param n_tail  = 0.35
+.param n_gtail = 0.45
 .nodeset v(tp)={n_tp} v(tn)={n_tn} v(outp)={n_outp} v(outn)={n_outn} v(ctrl)={n_ctrl}
 + v(xota.o1p)={n_o1p} v(xota.o1n)={n_o1n} v(xota.fp)={n_fp} v(xota.fn)={n_fn} v(xota.tail)={n_tail} v(xota.gtail)={n_gtail}
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save tp tn outp outn ctrl oap oan i(vprp) i(vprn) xota.o1p xota.o1n xota.fp xota.fn xota.tail xota.gtail
+save tp tn outp outn ctrl oap oan i(vprp) i(vprn) xp xn t7 t8 g8 xota.o1p xota.o1n xota.fp xota.fn xota.tail xota.gtail
+
+* Loop bookkeeping lives in the const plot; each analysis makes a plot of its
+* own, whose figures are carried over as variables.
+let residues = vector(3)
+let residues[0] = -0.5
+let residues[1] = 0
+let residues[2] = 0.5
+let dm_margins = vector(3)
+let cm_margins = vector(3)
+let residues_mv = vector(3)
+let found = 0
+let index = 0
 
 * ------------------------------------------------------------------------------
-* Transient to the PH2 state
+* Ladder level of code 8
 * ------------------------------------------------------------------------------
-let tsample = 11 * tconv + 15 * tick
-tran 20p $&tsample
-meas tran tp_tran   find v(tp)   at=$&tsample
-meas tran tn_tran   find v(tn)   at=$&tsample
-meas tran outp_tran find v(outp) at=$&tsample
-meas tran outn_tran find v(outn) at=$&tsample
-meas tran ctrl_tran find v(ctrl) at=$&tsample
-meas tran n_o1p find v(xota.o1p) at=$&tsample
-meas tran n_o1n find v(xota.o1n) at=$&tsample
-meas tran n_fp find v(xota.fp) at=$&tsample
-meas tran n_fn find v(xota.fn) at=$&tsample
-meas tran n_tail find v(xota.tail) at=$&tsample
-meas tran n_gtail find v(xota.gtail) at=$&tsample
-
-let dtp = tp_tran - (outp_tran - outn_tran) / 2
-let dtn = tn_tran - (outn_tran - outp_tran) / 2
-let dcp = ctrl_tran - outp_tran
-let dcn = ctrl_tran - outn_tran
-alterparam dtp = $&dtp
-alterparam dtn = $&dtn
-alterparam dcp = $&dcp
-alterparam dcn = $&dcn
-alterparam rpath = 10Meg
-alterparam n_tp = $&tp_tran
-alterparam n_tn = $&tn_tran
-alterparam n_outp = $&outp_tran
-alterparam n_outn = $&outn_tran
-alterparam n_ctrl = $&ctrl_tran
-alterparam n_o1p = $&n_o1p
-alterparam n_o1n = $&n_o1n
-alterparam n_fp = $&n_fp
-alterparam n_fn = $&n_fn
-alterparam n_tail = $&n_tail
-alterparam n_gtail = $&n_gtail
-reset
-
-* ------------------------------------------------------------------------------
-* Operating point in PH2
-* ------------------------------------------------------------------------------
+* The input for each residue is the DAC level plus residue / 8, with the DAC
+* level read from the ladder in this run.
 op
-let sum_cm_op   = 1000 * (v(tp) + v(tn)) / 2
-let out_cm_op   = 1000 * (v(outp) + v(outn)) / 2
-let out_dm_op   = 1000 * (v(outp) - v(outn))
-let ctrl_op     = 1000 * v(ctrl)
-let sum_cm_tran = 1000 * (tran1.tp_tran + tran1.tn_tran) / 2
-let out_cm_tran = 1000 * (tran1.outp_tran + tran1.outn_tran) / 2
-let out_dm_tran = 1000 * (tran1.outp_tran - tran1.outn_tran)
-let ctrl_tran   = 1000 * tran1.ctrl_tran
-echo "sum_cm_tran_mv = $&sum_cm_tran"
-echo "sum_cm_op_mv = $&sum_cm_op"
-echo "out_cm_tran_mv = $&out_cm_tran"
-echo "out_cm_op_mv = $&out_cm_op"
-echo "out_dm_tran_mv = $&out_dm_tran"
-echo "out_dm_op_mv = $&out_dm_op"
-echo "ctrl_tran_mv = $&ctrl_tran"
-echo "ctrl_op_mv = $&ctrl_op"
+let dac_op = v(t8) - v(t7)
+let dac_mv = 1000 * dac_op
+echo "dac_level_mv = $&dac_mv"
+set dac = "$&dac_op"
 
-* ------------------------------------------------------------------------------
-* Tian injections
-* ------------------------------------------------------------------------------
-* differential: voltage, then current
-alter vprp acmag=1
-alter vprn acmag=1
-alter vprn acphase=180
-ac dec 40 100 100g
-let v1 = (v(outp) - v(outn)) / 2
-let i1 = (i(vprp) - i(vprn)) / 2
-let gain = (v(oap) - v(oan)) / (v(tn) - v(tp))
-alter vprp acmag=0
-alter vprn acmag=0
-alter iinp acmag=1
-alter iinn acmag=1
-alter iinn acphase=180
-ac dec 40 100 100g
-let v2 = (v(outp) - v(outn)) / 2
-let i2 = (i(vprp) - i(vprn)) / 2
+while const.index < 3
+  setplot const
+  let vdin = $dac + residues[index] / 8
+  alterparam vd = $&vdin
+  alterparam rpath = 1T
+  alterparam dtp = 0
+  alterparam dtn = 0
+  alterparam dcp = 0
+  alterparam dcn = 0
+  alterparam dg = 0
+  reset
 
-* common mode at the outputs: voltage, then current
-alter iinp acmag=0
-alter iinn acmag=0
-alter iinn acphase=0
-alter vprp acmag=1
-alter vprn acmag=1
-alter vprn acphase=0
-ac dec 40 100 100g
-let v1 = (v(outp) + v(outn)) / 2
-let i1 = (i(vprp) + i(vprn)) / 2
-alter vprp acmag=0
-alter vprn acmag=0
-alter iinp acmag=1
-alter iinn acmag=1
-ac dec 40 100 100g
-let v2 = (v(outp) + v(outn)) / 2
-let i2 = (i(vprp) + i(vprn)) / 2
+* --------------------------------------------------------------------------
+* Transient to the PH2 state
+* --------------------------------------------------------------------------
+  tran 100p $&tsample 0 400p
+  meas tran tp_tran   find v(tp)   at=$&tsample
+  meas tran tn_tran   find v(tn)   at=$&tsample
+  meas tran outp_tran find v(outp) at=$&tsample
+  meas tran outn_tran find v(outn) at=$&tsample
+  meas tran ctrl_tran find v(ctrl) at=$&tsample
+  meas tran g_tran    find v(g8)   at=$&tsample
+  meas tran o1p_tran  find v(xota.o1p) at=$&tsample
+  meas tran o1n_tran  find v(xota.o1n) at=$&tsample
+  meas tran fp_tran   find v(xota.fp) at=$&tsample
+  meas tran fn_tran   find v(xota.fn) at=$&tsample
+  meas tran tail_tran find v(xota.tail) at=$&tsample
+  meas tran gt_tran   find v(xota.gtail) at=$&tsample
+  set ptran = $curplot
+  let residue_mv = 1000 * (outp_tran - outn_tran)
+  set residue = "$&residue_mv"
 
-* ------------------------------------------------------------------------------
+  let dtpv = tp_tran - (outp_tran - outn_tran) / 2
+  let dtnv = tn_tran - (outn_tran - outp_tran) / 2
+  let dcpv = ctrl_tran - outp_tran
+  let dcnv = ctrl_tran - outn_tran
+  alterparam dtp = $&dtpv
+  alterparam dtn = $&dtnv
+  alterparam dcp = $&dcpv
+  alterparam dcn = $&dcnv
+  alterparam dg = $&g_tran
+  alterparam rpath = 10Meg
+  alterparam n_tp = $&tp_tran
+  alterparam n_tn = $&tn_tran
+  alterparam n_outp = $&outp_tran
+  alterparam n_outn = $&outn_tran
+  alterparam n_ctrl = $&ctrl_tran
+  alterparam n_o1p = $&o1p_tran
+  alterparam n_o1n = $&o1n_tran
+  alterparam n_fp = $&fp_tran
+  alterparam n_fn = $&fn_tran
+  alterparam n_tail = $&tail_tran
+  alterparam n_gtail = $&gt_tran
+  reset
+
+* --------------------------------------------------------------------------
+* Operating point in PH2, against the transient
+* --------------------------------------------------------------------------
+  op
+  let out_dm_op = 1000 * (v(outp) - v(outn))
+  let sum_cm_op = 1000 * (v(tp) + v(tn)) / 2
+  let sum_cm_tran = 1000 * ({$ptran}.tp_tran + {$ptran}.tn_tran) / 2
+  echo "# residue $&residue_mv mV: output $&out_dm_op mV at the operating point, summing node $&sum_cm_op mV against $&sum_cm_tran mV in the transient"
+
+* --------------------------------------------------------------------------
+* Tian injections: differential, then common mode; voltage, then current
+* --------------------------------------------------------------------------
+  alter vprp acmag=1
+  alter vprn acmag=1
+  alter vprn acphase=180
+  ac dec 40 100 100g
+  let dv1 = (v(outp) - v(outn)) / 2
+  let di1 = (i(vprp) - i(vprn)) / 2
+  let ota_db = db((v(oap) - v(oan)) / (v(tn) - v(tp)))
+  set plot_dm1 = $curplot
+  alter vprp acmag=0
+  alter vprn acmag=0
+  alter iinp acmag=1
+  alter iinn acmag=1
+  alter iinn acphase=180
+  ac dec 40 100 100g
+  let dv2 = (v(outp) - v(outn)) / 2
+  let di2 = (i(vprp) - i(vprn)) / 2
+  set plot_dm2 = $curplot
+  alter iinp acmag=0
+  alter iinn acmag=0
+  alter iinn acphase=0
+  alter vprp acmag=1
+  alter vprn acmag=1
+  alter vprn acphase=0
+  ac dec 40 100 100g
+  let cv1 = (v(outp) + v(outn)) / 2
+  let ci1 = (i(vprp) + i(vprn)) / 2
+  set plot_cm1 = $curplot
+  alter vprp acmag=0
+  alter vprn acmag=0
+  alter iinp acmag=1
+  alter iinn acmag=1
+  ac dec 40 100 100g
+  let cv2 = (v(outp) + v(outn)) / 2
+  let ci2 = (i(vprp) + i(vprn)) / 2
+  alter iinp acmag=0
+  alter iinn acmag=0
+
+* --------------------------------------------------------------------------
 * Loop gains and margins
-* ------------------------------------------------------------------------------
-let tdm = -1 / (1 - 1 / (2 * (ac1.i1 * ac2.v2 - ac1.v1 * ac2.i2) + ac1.v1 + ac2.i2))
-let tcm = -1 / (1 - 1 / (2 * (ac3.i1 * ac4.v2 - ac3.v1 * ac4.i2) + ac3.v1 + ac4.i2))
-let dm_db  = vdb(tdm)
-let cm_db  = vdb(tcm)
-let ota_db = vdb(ac1.gain)
-let dm_deg = 180 / pi * cph(tdm)
-let cm_deg = 180 / pi * cph(tcm)
+* --------------------------------------------------------------------------
+* Vectors of the earlier AC runs are read from their own plots.
+  let tdm = -1 / (1 - 1 / (2 * ({$plot_dm1}.di1 * {$plot_dm2}.dv2 - {$plot_dm1}.dv1 * {$plot_dm2}.di2) + {$plot_dm1}.dv1 + {$plot_dm2}.di2))
+  let tcm = -1 / (1 - 1 / (2 * ({$plot_cm1}.ci1 * cv2 - {$plot_cm1}.cv1 * ci2) + {$plot_cm1}.cv1 + ci2))
+  let dm_db  = vdb(tdm)
+  let cm_db  = vdb(tcm)
+  let dm_deg = 180 / pi * cph(tdm)
+  let cm_deg = 180 / pi * cph(tcm)
+  let ota_db = {$plot_dm1}.ota_db
 
-* A failed measure keeps its old value, so each crossing starts at -1 and a
-* figure is printed only where its crossing was found. The feedback factor is
-* read at 10 MHz, above the bench's DC paths and below the OTA's second pole.
-* The OTA's unity-gain frequency is where the loop gain falls to it, and its
-* gain-bandwidth product is its gain at 10 MHz times 10 MHz.
-let dm_unity  = -1
-let cm_unity  = -1
-let ota_unity = -1
-meas ac dm_unity when dm_db=0 fall=1
-meas ac cm_unity when cm_db=0 fall=1
-meas ac loop_mid find dm_db  at=10e6
-meas ac gain_mid find ota_db at=10e6
-let beta_db = loop_mid - gain_mid
-meas ac ota_unity when dm_db=$&beta_db fall=1
-
-let dc_gain = ota_db[0]
-let beta    = 10^(beta_db / 20)
-let gbw     = 10 * 10^(gain_mid / 20)
-echo "dc_gain_db = $&dc_gain"
-echo "beta = $&beta"
-echo "ota_gbw_mhz = $&gbw"
-
-if ota_unity > 0
-  let ota_mhz = ota_unity / 1e6
-  echo "ota_unity_mhz = $&ota_mhz"
-else
-  echo "error: the OTA gain does not cross 0 dB"
-end
-if dm_unity > 0
-  let dm_phase = -1000
-  meas ac dm_phase find dm_deg at=$&dm_unity
-  let dm_mhz    = dm_unity / 1e6
-  let tau       = 1e9 / (2 * pi * dm_unity)
-  echo "dm_unity_mhz = $&dm_mhz"
-  echo "closed_loop_tau_ns = $&tau"
-  if dm_phase > -999
-    let dm_margin = 180 + dm_phase
-    echo "dm_phase_margin_deg = $&dm_margin"
-  else
-    echo "error: no phase at the differential crossing"
+* A failed measure keeps its old value, so each one starts from -1 and a
+* margin counts only where its crossing and phase were found.
+  let dm_unity = -1
+  let cm_unity = -1
+  meas ac dm_unity when dm_db=0 fall=1
+  meas ac cm_unity when cm_db=0 fall=1
+  set dm_margin = -1000
+  set cm_margin = -1000
+  if dm_unity > 0
+    let dm_phase = -1000
+    meas ac dm_phase find dm_deg at=$&dm_unity
+    if dm_phase > -999
+      let dm_value = 180 + dm_phase
+      let dm_mhz = dm_unity / 1e6
+      echo "# differential loop: $&dm_value deg at $&dm_mhz MHz"
+      set dm_margin = "$&dm_value"
+    end
   end
-else
-  echo "error: the differential loop gain does not cross 0 dB"
-end
-if cm_unity > 0
-  let cm_phase = -1000
-  meas ac cm_phase find cm_deg at=$&cm_unity
-  let cm_mhz    = cm_unity / 1e6
-  echo "cm_unity_mhz = $&cm_mhz"
-  if cm_phase > -999
-    let cm_margin = 180 + cm_phase
-    echo "cm_phase_margin_deg = $&cm_margin"
-  else
-    echo "error: no phase at the common-mode crossing"
+  if cm_unity > 0
+    let cm_phase = -1000
+    meas ac cm_phase find cm_deg at=$&cm_unity
+    if cm_phase > -999
+      let cm_value = 180 + cm_phase
+      let cm_mhz = cm_unity / 1e6
+      echo "# common-mode loop: $&cm_value deg at $&cm_mhz MHz"
+      set cm_margin = "$&cm_value"
+    end
   end
+
+* OTA figures at zero residue: the feedback factor read at 10 MHz, above the
+* bench's DC paths and below the second pole; the gain-bandwidth product as
+* the gain at 10 MHz times 10 MHz, the integrator that X settling sees.
+  if const.index = 1
+    let loop_mid = -1000
+    let gain_mid = -1000
+    meas ac loop_mid find dm_db at=10e6
+    meas ac gain_mid find ota_db at=10e6
+    if gain_mid > -999
+      let beta = 10^((loop_mid - gain_mid) / 20)
+      let gbw = 10 * 10^(gain_mid / 20)
+      let dc_gain = ota_db[0]
+      echo "beta = $&beta"
+      echo "ota_gbw_mhz = $&gbw"
+      echo "dc_gain_db = $&dc_gain"
+    end
+    if dm_unity > 0
+      let tau = 1e9 / (2 * pi * dm_unity)
+      echo "closed_loop_tau_ns = $&tau"
+    end
+  end
+  setplot const
+  let residues_mv[index] = $residue
+  let dm_margins[index] = $dm_margin
+  let cm_margins[index] = $cm_margin
+  if $dm_margin > -999
+    let found = found + 1
+  end
+  if $cm_margin > -999
+    let found = found + 1
+  end
+  let index = index + 1
+end
+
+* Each loop's margin at each residue, and the worst, printed only when all
+* six crossings were found
+if found = 6
+  let dm_worst = vecmin(dm_margins)
+  let cm_worst = vecmin(cm_margins)
+  echo "residue_low_mv = $&residues_mv[0]"
+  echo "residue_zero_mv = $&residues_mv[1]"
+  echo "residue_high_mv = $&residues_mv[2]"
+  echo "dm_margin_low_deg = $&dm_margins[0]"
+  echo "dm_margin_zero_deg = $&dm_margins[1]"
+  echo "dm_margin_high_deg = $&dm_margins[2]"
+  echo "cm_margin_low_deg = $&cm_margins[0]"
+  echo "cm_margin_zero_deg = $&cm_margins[1]"
+  echo "cm_margin_high_deg = $&cm_margins[2]"
+  echo "dm_phase_margin_deg = $&dm_worst"
+  echo "cm_phase_margin_deg = $&cm_worst"
 else
-  echo "error: the common-mode loop gain does not cross 0 dB"
+  echo "error: only $&found of the six loop crossings were found"
 end
 .endc
 .end

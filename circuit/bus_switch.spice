@@ -13,7 +13,7 @@ xinvn  hg_b   hold   vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=1
 xpre   mid    hg_b   vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2   $ precharge 90 fF of gate in 150 ps
 xcut   hg     plate  mid    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2   $ opens as the plate rises
 xhold  hg     hg_b   vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ bus released within 100 ps
-xlift  plate  hg                 cap_cmim     w=5u   l=5u           $ 38 fF, 0.2 VDD of lift
+xlift  plate  hg                 cap_cmim     w=4.2u l=4.2u         $ 26 fF, 0.15 to 0.2 VDD of lift
 
 * plate, 0.5 ns behind the line so that it is at VDD first
 xd1    hold   d1     vdd    vss  bus_switch_inv wn=0.5u wp=1u l=0.4u
