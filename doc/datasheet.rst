@@ -69,9 +69,9 @@ ss_cold    ss       1.08     -10     worst case (res, cap)
 ff_hot     ff       1.32     85      best case (res, cap)
 =========  =======  =======  ======  =====================================
 
-The benches drive the input through 50 Ohm per side, the references through
-20 Ohm each and the clock with real edges, and load each output with 0.4 pF
-(cap_cmim) during PH2.
+The benches drive the input through 50 Ohm per side and the references through
+20 Ohm each. The clock is a sine, squared by the controller's input bridge.
+Each output carries 0.4 pF (cap_cmim), the back end's load, at all times.
 
 4. Timing
 =========

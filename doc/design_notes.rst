@@ -53,7 +53,7 @@ the open-loop OTA drove its offset times its gain into the short, and Cf kept
 that voltage (about 190 mV per mV of offset at ss_cold). The first stage is now
 reset in PH1 (its fold nodes shorted by a PMOS and its outputs by a
 transmission gate), which brings this to 0.45 mV per mV at ss_cold. The stage
-offset before calibration is 6.4 mV at 3 sigma (tt, 20 seeds, MDAC bench).
+offset before calibration is 6.4 mV at 3 sigma (tt, 20 seeds, residue bench).
 
 1.5 Comparator kickback on the floating X
 -----------------------------------------
@@ -88,7 +88,7 @@ common-mode margin is 69 degrees at tt (stability bench).
 1.8 Wider threshold spread at the ends of the ladder
 ----------------------------------------------------
 
-Over 29 mismatch samples at tt (comparator bench, schematic) the threshold
+Over 30 mismatch samples at tt (comparator bench, schematic) the threshold
 error has a sigma of about 4 mV for the middle comparators and about 6 mV for
 comparators 1, 2, 14 and 15, and the worst is 18.2 mV. Sample 1 gives 24.4 mV
 at ss_cold on comparator 1, over the project's 20 mV budget, though within

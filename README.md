@@ -122,11 +122,12 @@ once, user time and elapsed time agreed within 1%, so elapsed time stands for
 CPU time here.
 
 The whole `.ci/run` of that run, on a fresh clone with an empty HOME, took
-83 minutes (4956 s) on eight cores, more than the 60 minutes aimed at. The
-comparator bench takes 56% of the CPU time. Its 66 mismatch samples (30 at
-tt, 30 at 30 MS/s for the stretch row and 3 at each extreme corner) each need
-about 70 probe cycles of the whole sub-ADC and MDAC, and a timepoint of that
-deck costs about 40 ms (design notes, section 3.5).
+83 minutes (4956 s) on eight cores, more than the 30 minutes aimed at and more
+than the 60-minute ceiling. The comparator bench takes 56% of the CPU time.
+Its 66 mismatch samples (30 at tt, 30 at 30 MS/s for the stretch row and 3 at
+each extreme corner) each need about 70 probe cycles of the whole sub-ADC and
+MDAC, and a timepoint of that deck costs about 40 ms (design notes, section
+3.5).
 
 ## Folders
 
