@@ -6,7 +6,9 @@
 
 Times are written as expressions of tclk and tzero (stage.inc), so one file
 serves every sampling rate. Inputs change at tick 12 of the conversion before,
-while the samplers are off.
+while the samplers are off. An input that follows the ladder is written as an
+expression of the parameter span, which the deck may set from an operating
+point before its transient.
 """
 
 import os
@@ -15,6 +17,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure import settle, startup  # noqa: E402
 from measure.stage import WARMUP  # noqa: E402
 OUT = os.path.join(ROOT, "build", "benches")
 
@@ -24,34 +27,32 @@ CAL_CODES = [6, 7, 8, 8, 9]
 SINE_HZ = 9.7e6
 SINE_DBFS = -1.0
 FULL_SCALE = 0.5
+SPAN_DEFAULT = 0.5
 
 
 # ------------------------------------------------------------------------------
 # Conversion schedules
 # ------------------------------------------------------------------------------
+# A row's differential input is vd volts plus vd_span times the ladder span.
 
 def residue_schedule():
-    """Warm-up, five calibration levels with forced codes, 32 DC inputs."""
+    """Warm-up, five calibration levels with forced codes, then 1/4 and 3/4 of each segment."""
     rows = [dict(vd=0.0) for _ in range(WARMUP)]
     rows += [dict(vd=0.0, cal=1, level=level, code=code)
              for level, code in zip(CAL_LEVELS, CAL_CODES)]
     for segment in range(16):
         for fraction in (0.25, 0.75):
-            rows.append(dict(vd=((segment + fraction) / 8 - 1) * FULL_SCALE))
+            rows.append(dict(vd=0.0, vd_span=(segment + fraction) / 8 - 1))
     return rows
 
 
 def settle_schedule():
-    """DC inputs 1 mV either side of thresholds 1, 8 and 15: the largest steps."""
-    rows = [dict(vd=0.0) for _ in range(WARMUP)]
-    for threshold in (1, 8, 15):
-        centre = (threshold - 8) * 0.0625
-        rows += [dict(vd=centre + 0.001), dict(vd=centre - 0.001)]
-    return rows
+    """Warm-up, then the DC and forced-code cases of the settle measure."""
+    return [dict(vd=0.0) for _ in range(settle.WARMUP)] + settle.cases()
 
 
 def startup_schedule():
-    return [dict(vd=0.1) for _ in range(30)]
+    return [dict(vd=startup.INPUT) for _ in range(startup.CONVERSIONS)]
 
 
 def stress_schedule():
@@ -74,15 +75,25 @@ def pwl(name, plus, minus, values, start_tick=12, text=lambda value: f"{value:.6
     return [f"{name} {plus} {minus} pwl("] + [f"+ {point}" for point in points] + ["+ )"]
 
 
+def level_text(level):
+    """A level (volts, per span) as a number, or as an expression of span."""
+    volts, per_span = level
+    if per_span == 0:
+        return f"{volts:.6g}"
+    return f"{{{volts:.6g}{per_span:+.8g}*span}}"
+
+
 def logic_text(value):
     return "{vdd}" if value else "0"
 
 
 def stepped_sources(schedule):
-    vd = [row["vd"] for row in schedule]
     lines = []
-    lines += pwl("vinp", "inp_src", "0", [0.6 + value / 2 for value in vd])
-    lines += pwl("vinn", "inn_src", "0", [0.6 - value / 2 for value in vd])
+    if any(row.get("vd_span", 0) for row in schedule):
+        lines.append(f".param span = {SPAN_DEFAULT}")
+    for name, sign in (("inp", 1), ("inn", -1)):
+        levels = [(0.6 + sign * row["vd"] / 2, sign * row.get("vd_span", 0.0) / 2) for row in schedule]
+        lines += pwl(f"v{name}", f"{name}_src", "0", levels, text=level_text)
     lines += ["rinp inp_src inp 50", "rinn inn_src inn 50"]
     digital = {"cal": [row.get("cal", 0) for row in schedule]}
     for bit in range(4):

@@ -2,16 +2,20 @@
 # ==============================================================================
 # results.py  Results tables from a sign-off run
 # ==============================================================================
-"""Write the results tables of the README and the datasheet from values.csv.
+"""Write the results tables of the README and the datasheet from a sign-off run.
 
     python3 doc/results.py SPEC_FOLDER "RUN NAME"
 
-SPEC_FOLDER is build/signoff/basrel/spec of a whole `signoff run`. The tables
+SPEC_FOLDER is build/signoff/basrel/spec of a whole `signoff run`. The values
+come from its values.csv, and each row's status and worst condition from the
+run's report.json beside it, so that signoff alone judges the rows. The tables
 go to doc/results.rst (included by the datasheet) and between the RESULTS
 markers of README.md; both say that this script wrote them and name the run.
 """
 
 import csv
+import json
+import math
 import os
 import re
 import sys
@@ -24,6 +28,11 @@ BEGIN = "<!-- RESULTS: written by doc/results.py -->"
 END = "<!-- /RESULTS -->"
 CPU_BEGIN = "<!-- CPU: written by doc/results.py -->"
 CPU_END = "<!-- /CPU -->"
+HEADER = ("Row", "Limit", *CORNERS, "Status", "Worst at", "Source")
+
+
+class ReportError(ValueError):
+    pass
 
 
 def rows():
@@ -45,10 +54,6 @@ def limit(row):
     return f"at least {row['min']:g}"
 
 
-def holds(value, row):
-    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-
-
 def read_values(spec_folder):
     """Values of each row at each corner, and the netlists they came from."""
     values = defaultdict(lambda: defaultdict(list))
@@ -61,10 +66,72 @@ def read_values(spec_folder):
     return values, netlists
 
 
-def table(values, netlists):
+# ------------------------------------------------------------------------------
+# Verdicts of signoff
+# ------------------------------------------------------------------------------
+
+# "0.2802 mV (at most 0.49) at ff_hot sample 2; 9 values from ..."
+MEASURED = re.compile(r"^(?P<value>[-+0-9.eE]+|nan|inf)(?: \S+)? \(at (?:least|most) [^)]*\) at (?P<where>[^;]+)")
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed|measured|not measured)"
+                     r"(?: on the schematic)?: (?P<text>.*)$")
+
+
+def _measured(text):
+    match = MEASURED.match(text)
+    return (float(match["value"]), match["where"].strip()) if match else (None, "")
+
+
+def read_report(spec_folder):
+    """Status of each row, as signoff judged it in the run that wrote spec_folder.
+
+    Returns {row: (status, worst value or None, where)}; status is met,
+    missed or no figure, with pending or stretch in front where they apply.
+    """
+    path = os.path.join(os.path.dirname(os.path.abspath(spec_folder)), "report.json")
+    with open(path) as handle:
+        report = json.load(handle)
+    try:
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path} holds no spec check") from error
+    found = {}
+    for item in items:
+        value, where = _measured(item["text"])
+        if item["status"] == "pass":
+            if value is None:
+                raise ReportError(f"{path}: row {item['name']} passed with no value: {item['text']!r}")
+            status = "met"
+        elif value is None:
+            status = "no figure"
+        else:
+            status = "missed"
+        if "pending" in item:
+            status = "pending, " + status
+        found[item["name"]] = (status, value, where)
+    for note in notes:
+        match = STRETCH.match(note)
+        if not match:
+            continue
+        status = {"not measured": "no figure", "measured": "met"}.get(match["status"], match["status"])
+        value, where = _measured(match["text"])
+        if match["status"] != "not measured" and value is None:
+            raise ReportError(f"{path}: stretch row {match['name']} has no value: {match['text']!r}")
+        found[match["name"]] = ("stretch, " + status, value, where)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def table(values, netlists, verdicts, chosen=None):
     lines = []
-    for row in rows():
+    for row in rows() if chosen is None else chosen:
         name = row["name"]
+        if name not in verdicts:
+            raise ReportError(f"report.json says nothing of row {name}")
+        status, reported, where = verdicts[name]
         # a mismatch row names its corners, or runs at the typical corner alone
         applies = row.get("corners", ("tt",) if "samples" in row else CORNERS)
         cells = []
@@ -77,19 +144,15 @@ def table(values, netlists):
             else:
                 cells.append("no figure")
         measured = [value for corner in applies for value in values[name].get(corner, [])] if name in values else []
-        if not measured:
-            status = "no figure"
-        elif len(measured) < len(applies) * row.get("samples", 1):
-            status = "incomplete"
-        else:
-            status = "met" if all(holds(value, row) for value in measured) else "missed"
+        if reported is not None and not (measured and math.isclose(worst(measured, row), reported, rel_tol=1e-6)):
+            raise ReportError(f"row {name}: report.json gives {reported:.5g}, values.csv "
+                              f"{worst(measured, row) if measured else 'nothing'}; are they from one run?")
         source = ", ".join(sorted(netlists[name])) or "none"
         if row["figure"].startswith("logic."):
             source = "Icarus, RTL and gate netlist" if measured else "none"
         if "samples" in row:
             source += f", {row['samples']} samples"
-        kind = "stretch" if row.get("stretch") else "row"
-        lines.append((name, kind, f"{limit(row)} {row.get('unit', '')}".strip(), *cells, status, source))
+        lines.append((name, f"{limit(row)} {row.get('unit', '')}".strip(), *cells, status, where, source))
     return lines
 
 
@@ -100,6 +163,8 @@ SIDE = (
     ("residue", "span_mv", "measured ladder span (mV)"),
     ("residue", "mdac_gain", "fitted MDAC gain"),
     ("sine", "aperture_ps", "top-plate gate lead on the sampler gate (ps)"),
+    ("sine", "bus_lag_mv", "bus at PH1H's fall against X at PH1E's fall (mV)"),
+    ("startup", "residue_error_mv", "settled residue against the ideal stage's (mV)"),
     ("power", "supply_mw", "VDD power (mW)"),
     ("power", "ladder_mw", "ladder current times VDD (mW)"),
     ("comparator", "resolution_mv", "final bisection bracket (mV)"),
@@ -205,8 +270,9 @@ def grid(header, lines):
 
 def rst(lines, side, spent, run):
     text = [f".. Written by doc/results.py from {run}.", "",
-            f"The rows below are the worst value at each corner, from {run}.", ""]
-    text += grid(("Row", "Kind", "Limit", *CORNERS, "Status", "Source"), lines)
+            f"The rows below are the worst value at each corner, from {run}, with the status that signoff "
+            "gave each.", ""]
+    text += grid(HEADER, lines)
     text += ["", "The same runs print these figures beside the rows, as ranges over the mismatch samples.", ""]
     text += grid(("Figure", "Meaning", *CORNERS), side)
     text += ["", "The redundancy of 31.25 mV, input-referred, is used at each corner as follows (mV).", ""]
@@ -215,8 +281,9 @@ def rst(lines, side, spent, run):
 
 
 def markdown(lines, run):
-    text = [BEGIN, f"Worst value of each row at each corner, from {run}, written by `doc/results.py`.", "",
-            "| Row | Kind | Limit | tt | ss_cold | ff_hot | Status | Source |", "|---|---|---|---|---|---|---|---|"]
+    text = [BEGIN, f"Worst value of each row at each corner, from {run}, with the status that signoff gave each, "
+            "written by `doc/results.py`.", "",
+            "| " + " | ".join(HEADER) + " |", "|---" * len(HEADER) + "|"]
     text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
     return "\n".join(text + [END])
 
@@ -258,7 +325,7 @@ def main():
         raise SystemExit(__doc__)
     spec_folder, run = sys.argv[1], sys.argv[2]
     values, netlists = read_values(spec_folder)
-    lines = table(values, netlists)
+    lines = table(values, netlists, read_report(spec_folder))
     found, ran = read_side(spec_folder)
     with open(os.path.join(ROOT, "doc", "results.rst"), "w") as handle:
         handle.write(rst(lines, side_figures(found, ran), budget(values, found), run))

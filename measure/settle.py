@@ -1,13 +1,13 @@
 # ==============================================================================
-# settle.py  Node X against its tap, 6 ns after the decision
+# settle.py  Node X against its tap, 6 ns after the select opens
 # ==============================================================================
-"""X settling error of each conversion of the settle run.
+"""X settling error of each case of the settle run.
 
-The decision is the moment the last of the 15 comparators puts one of its two
-outputs past half the supply after the strobe rises. X_p is compared with the
-settled level of tap j and X_n with that of tap 15 - j (code j), taken where
-PH2 falls, when no current flows in the tap switch, so that the droop of the
-tap itself counts as error.
+A case starts where the select opens: at the last of the 15 comparator
+decisions after the strobe rises, or at the tick-9 timeout if that comes
+first. X_p is compared 6 ns later with the settled level of tap j and X_n with
+that of tap 15 - j (code j), taken just before PH2 falls, when no current
+flows in the tap switch, so that the droop of the tap itself counts as error.
 """
 
 import sys
@@ -16,57 +16,113 @@ import numpy as np
 
 from measure import raw, stage, waveform
 
-CASES = 6
-AFTER_DECISION = 6e-9
+# the MDAC starts from a set state, so two conversions are enough
+WARMUP = 2
+AFTER_START = 6e-9
+TIMEOUT_TICK = 9
+
+# DC inputs 1 mV either side of thresholds 1, 8 and 15
+DC_THRESHOLDS = (1, 8, 15)
+DC_MARGIN = 1e-3
+
+# Forced codes as (CAL_LEVEL, CAL_CODE, differential input). Each moves both
+# sides of X by at least 56 mV, one segment plus a comparator error. Levels 1
+# and 3 come from the ladder at mid-ladder; level 7 samples the input, and
+# +/-0.26 V holds the step for any span from 0.44 to 0.5 V.
+FORCED = (
+    (1, 9,   0.0),
+    (3, 5,   0.0),
+    (7, 0,  -0.26),
+    (7, 15,  0.26),
+)
+
+
+def cases():
+    """Each case: input in volts plus a multiple of the span, and the calibration pins."""
+    found = []
+    for threshold in DC_THRESHOLDS:
+        for side in (1, -1):
+            found.append(dict(vd=side * DC_MARGIN, vd_span=(threshold - 8) / 8))
+    for level, code, vd in FORCED:
+        found.append(dict(vd=vd, vd_span=0.0, cal=1, level=level, code=code))
+    return found
 
 
 def tap_name(index):
     return {0: "v(vrefn)", 16: "v(vrefp)"}.get(index, f"v(xdut.xana.t{index})")
 
 
-def decision(data, time, vdd, strobe_rise):
-    """Time at which the slowest comparator has decided after one strobe edge."""
+def decision(data, time, vdd, strobe_rise, end):
+    """Time at which the slowest comparator has decided, between a strobe edge and the end of PH2."""
     latest = strobe_rise
     for k in range(1, 16):
         first = []
         for rail in ("p", "n"):
             edges = waveform.crossings(time, raw.vector(data, f"v(xdut.{rail}{k})"), vdd / 2, "rise")
-            edges = edges[edges > strobe_rise]
+            edges = edges[(edges > strobe_rise) & (edges < end)]
             if edges.size:
                 first.append(edges[0])
         if not first:
-            raise stage.MeasureError(f"comparator {k} never decided after {strobe_rise:.3e} s")
+            raise stage.MeasureError(f"comparator {k} did not decide after the strobe at {strobe_rise:.4e} s")
         latest = max(latest, min(first))
     return latest
 
 
-def errors(data, vdd, records):
+def case_start(data, time, vdd, record, strobes, number, fs_msps):
+    """Earlier of the last decision and the timeout, in conversion number."""
+    conversion = stage.conversion_of(record["start"], fs_msps)
+    if conversion != number:
+        raise stage.MeasureError(f"conversion {conversion} found where {number} was expected")
+    rise = strobes[(strobes > record["start"]) & (strobes < record["end"])]
+    if rise.size != 1:
+        raise stage.MeasureError(f"{rise.size} strobe edges in conversion {number}")
+    timeout = stage.tick_time(conversion, TIMEOUT_TICK, fs_msps)
+    return min(decision(data, time, vdd, rise[0], record["end"]), timeout)
+
+
+def errors(data, vdd, records, fs_msps, first=WARMUP):
+    """X_p and X_n minus their settled taps, one row a record, in volts.
+
+    Record i is conversion first + i of the run.
+    """
     time = raw.vector(data, "time")
     strobes = waveform.crossings(time, raw.vector(data, "v(xdut.xana.strobe)"), vdd / 2, "rise")
     result = []
-    for record in records:
-        rise = strobes[(strobes > record["start"]) & (strobes < record["end"])]
-        if rise.size != 1:
-            raise stage.MeasureError(f"{rise.size} strobe edges in one conversion")
-        at = decision(data, time, vdd, rise[0]) + AFTER_DECISION
-        if at > record["end"]:
-            raise stage.MeasureError("decision + 6 ns lies past the end of PH2")
+    for number, record in enumerate(records, start=first):
+        at = case_start(data, time, vdd, record, strobes, number, fs_msps) + AFTER_START
         settled = record["end"] - stage.RESIDUE_LEAD
+        if at > settled:
+            raise stage.MeasureError(f"the settle instant of conversion {number} lies past PH2")
         code = record["code"]
+        pair = []
         for node, tap in (("v(xdut.xana.xp)", code), ("v(xdut.xana.xn)", 15 - code)):
             x_value = waveform.sample(time, raw.vector(data, node), at)[0]
             tap_value = waveform.sample(time, raw.vector(data, tap_name(tap)), settled)[0]
-            result.append(x_value - tap_value)
+            pair.append(x_value - tap_value)
+        result.append(pair)
     return np.array(result)
+
+
+def figures(data, vdd, records, fs_msps):
+    expected = cases()
+    if len(records) != len(expected):
+        raise stage.MeasureError(f"{len(records)} cases, {len(expected)} expected")
+    for index, (record, case) in enumerate(zip(records, expected)):
+        if case.get("cal") and record["code"] != case["code"]:
+            raise stage.MeasureError(f"case {index} gave code {record['code']}, not its forced code {case['code']}")
+    found = errors(data, vdd, records, fs_msps)
+    for index, (record, (error_p, error_n)) in enumerate(zip(records, found)):
+        print(f"# case {index}: code {record['code']:2d}, X_p {error_p * 1e3:+.3f} mV, X_n {error_n * 1e3:+.3f} mV")
+    return {"x_error_mv": float(np.abs(found).max()) * 1e3}
+
+
+def measure(data, vdd, fs_msps):
+    return figures(data, vdd, stage.conversions(data, vdd, skip=WARMUP), fs_msps)
 
 
 def main():
     vdd = stage.supply()
-    data = raw.read(stage.run_file("settle.raw"))
-    records = stage.conversions(data, vdd, skip=stage.WARMUP)
-    if len(records) != CASES:
-        raise stage.MeasureError(f"{len(records)} conversions, {CASES} expected")
-    stage.report({"x_error_mv": float(np.abs(errors(data, vdd, records)).max()) * 1e3})
+    stage.report(measure(raw.read(stage.run_file("settle.raw")), vdd, stage.sample_rate()))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from measure import raw, stage, waveform
 CONVERSIONS = 100
 
 
-def figures(records, aperture):
+def figures(records, aperture, lag):
     inputs = np.array([record["input"] for record in records])
     codes = np.array([record["code"] for record in records])
     spans = np.array([record["span"] for record in records])
@@ -20,6 +20,7 @@ def figures(records, aperture):
         "code_distance_mv": float(distance.max()) * 1e3,
         "residue_peak_mv": float(np.abs(residues).max()) * 1e3,
         "aperture_ps": float(aperture.max()) * 1e12,
+        "bus_lag_mv": float(np.abs(lag).max()) * 1e3,
     }
 
 
@@ -41,13 +42,31 @@ def apertures(data, vdd):
     return np.array(gaps)
 
 
+def bus_lags(data, vdd, records):
+    """Differential bus where PH1H falls minus differential X where PH1E falls, each record."""
+    time = raw.vector(data, "time")
+    joined = waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph1h)"), vdd / 2, "fall")
+    bus = raw.vector(data, "v(xdut.xana.busp)") - raw.vector(data, "v(xdut.xana.busn)")
+    x = raw.vector(data, "v(xdut.xana.xp)") - raw.vector(data, "v(xdut.xana.xn)")
+    lags = []
+    for record in records:
+        inside = joined[(joined > record["start"]) & (joined < record["end"])]
+        if inside.size != 1:
+            raise stage.MeasureError(f"{inside.size} PH1H falls in the conversion at {record['start']:.4e} s")
+        lags.append(waveform.sample(time, bus, inside[0])[0] - waveform.sample(time, x, record["start"])[0])
+    return np.array(lags)
+
+
+def measure(data, vdd, conversions=CONVERSIONS, warmup=stage.WARMUP):
+    records = stage.conversions(data, vdd, skip=warmup)
+    if len(records) != conversions:
+        raise stage.MeasureError(f"{len(records)} conversions, {conversions} expected")
+    return figures(records, apertures(data, vdd), bus_lags(data, vdd, records))
+
+
 def main():
     vdd = stage.supply()
-    data = raw.read(stage.run_file("sine.raw"))
-    records = stage.conversions(data, vdd, skip=stage.WARMUP)
-    if len(records) != CONVERSIONS:
-        raise stage.MeasureError(f"{len(records)} conversions, {CONVERSIONS} expected")
-    stage.report(figures(records, apertures(data, vdd)))
+    stage.report(measure(raw.read(stage.run_file("sine.raw")), vdd))
 
 
 if __name__ == "__main__":

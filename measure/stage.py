@@ -21,6 +21,7 @@ from measure import raw, waveform
 WARMUP = 8
 RESIDUE_LEAD = 20e-12
 CODE_DELAY = 1e-9
+TICKS = 16
 
 
 class MeasureError(RuntimeError):
@@ -32,6 +33,38 @@ def supply():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError("SIGNOFF_VDD is not set") from error
+
+
+def sample_rate():
+    """Sampling rate in MS/s, as the corner or the row sets it."""
+    try:
+        return float(os.environ.get("SIGNOFF_FS_MSPS", "20"))
+    except ValueError as error:
+        raise MeasureError("SIGNOFF_FS_MSPS is not a number") from error
+
+
+def clock(fs_msps, tramp=0.0):
+    """Tick, conversion time and the time of tick 0 of the first conversion.
+
+    The bench clock rises at (k + 1/2) ticks after the supply ramp, and the
+    controller leaves reset just before the third rising edge.
+    """
+    if not fs_msps > 0:
+        raise MeasureError(f"{fs_msps} MS/s is not a sampling rate")
+    tick = 1 / (TICKS * fs_msps * 1e6)
+    return tick, TICKS * tick, tramp + 2.5 * tick
+
+
+def tick_time(conversion, tick_number, fs_msps, tramp=0.0):
+    """Time of a rising clock edge: tick tick_number of a conversion."""
+    tick, conversion_time, zero = clock(fs_msps, tramp)
+    return zero + conversion * conversion_time + tick_number * tick
+
+
+def conversion_of(time, fs_msps, tramp=0.0):
+    """Number of the conversion in progress at a time."""
+    _, conversion_time, zero = clock(fs_msps, tramp)
+    return int(np.floor((time - zero) / conversion_time))
 
 
 def run_file(name):

@@ -52,13 +52,20 @@ def worst(data, found):
     return best
 
 
+def figures(data, found, vdd):
+    volts, name, pair = worst(data, found)
+    # every powered inverter holds the supply across a terminal pair
+    if volts < 0.9 * vdd:
+        raise stage.MeasureError(f"no terminal pair reaches the supply ({volts:.3f} V): the run did not power up")
+    print(f"# worst pair v{pair} of {name}")
+    return {"terminal_max_v": volts, "devices": len(found)}
+
+
 def main():
     with open(stage.run_file("listing.txt")) as handle:
         found = devices(handle.read())
     data = raw.read(stage.run_file("stress.raw"))
-    volts, name, pair = worst(data, found)
-    print(f"# worst pair v{pair} of {name}")
-    stage.report({"terminal_max_v": volts, "devices": len(found)})
+    stage.report(figures(data, found, stage.supply()))
 
 
 if __name__ == "__main__":

@@ -88,12 +88,18 @@ def test_worst_error_is_picked_in_either_order():
         assert result["error_mv"] == pytest.approx(0.4, rel=1e-6)
 
 
+def test_steps_of_codes_and_levels():
+    assert list(calibration.dac_steps([0, 7, 8, 15])) == [-15, -1, 1, 15]
+    assert list(calibration.level_steps([0, 1, 2, 3, 4])) == [-2, -1, 0, 1, 2]
+
+
 def test_high_levels_act_as_zero():
     assert list(calibration.level_steps([5, 6, 7, 2])) == [0, 0, 0, 0]
 
 
 def test_degenerate_calibration_fails():
-    with pytest.raises(ValueError):
-        calibration.fit([2, 2, 2], [8, 8, 8], [0.1, 0.1, 0.1])
+    for residue in (0.1, -0.1):
+        with pytest.raises(ValueError):
+            calibration.fit([2, 2, 2], [8, 8, 8], [residue] * 3)
     with pytest.raises(ValueError):
         calibration.fit([0, 1], [6, 7, 8], [0.1, 0.2])

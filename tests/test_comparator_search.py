@@ -86,3 +86,21 @@ def test_cycles_fit_their_ticks():
     for cycle in cycles:
         assert cycle["start"] < cycle["sample_end"] < cycle["strobe"] < cycle["read"] < cycle["end"]
     assert cycles[1]["start"] == pytest.approx(cycles[0]["end"])
+
+
+def test_read_cycles_takes_each_probe_in_its_own_cycle():
+    indices = [2, 9, 13]
+    _, cycles, stop = comparator.schedule(20, 0.5, len(indices))
+    time = np.linspace(0, stop, 20001)
+    data = {"time": time, "v(vrefn)": np.full(time.size, 0.35), "v(vrefp)": np.full(time.size, 0.85)}
+    for k in range(1, 16):
+        data[f"v(t{k})"] = np.full(time.size, 0.35 + k * 0.5 / 16)
+        data[f"v(p{k})"] = np.zeros(time.size)
+        data[f"v(n{k})"] = np.zeros(time.size)
+    # comparator 3 fires, 10 does not, 14 stays undecided
+    for rail, cycle in (("v(p3)", cycles[1]), ("v(n10)", cycles[2])):
+        data[rail] = np.where((time > cycle["strobe"]) & (time < cycle["end"]), 1.2, 0.0)
+    fired, differences, undecided = comparator.read_cycles(data, 1.2, 20, 0.5, indices)
+    assert list(fired) == [True, False, False]
+    assert differences == pytest.approx([-0.3125, 0.125, 0.375])
+    assert undecided == 1

@@ -1,0 +1,133 @@
+# ==============================================================================
+# test_sine.py  Tests of the sine run measures
+# ==============================================================================
+import numpy as np
+import pytest
+
+from measure import raw, sine, stage
+
+VDD = 1.2
+EDGE = 50e-12
+PERIOD = 50e-9
+
+
+def pwl(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def falls(times, rise_at=0.0):
+    """Logic high from rise_at in each period until each fall time."""
+    points = [(0.0, 0.0)]
+    for fall in times:
+        start = fall - fall % PERIOD + rise_at
+        points += [(start, 0.0), (start + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+    return points
+
+
+def lows(windows):
+    """An active-low gate, low inside each (fall, rise) window."""
+    points = [(0.0, VDD)]
+    for fall, rise in windows:
+        points += [(fall, VDD), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, VDD)]
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def records_of(rows):
+    return [dict(input=vin, code=code, span=0.455, residue=residue) for vin, code, residue in rows]
+
+
+def test_figures_take_the_worst_of_each_in_either_order():
+    # code 9 lies 14.6875 mV under 0.1 V; code 2 lies 87.1875 mV over -0.4 V
+    rows = [(0.1, 9, 0.12), (-0.4, 2, -0.31)]
+    for order in (slice(None), slice(None, None, -1)):
+        result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12])[order],
+                              np.array([2e-3, -5e-3])[order])
+        assert result["code_distance_mv"] == pytest.approx(87.1875)
+        assert result["residue_peak_mv"] == pytest.approx(310)
+        assert result["aperture_ps"] == pytest.approx(50)
+        assert result["bus_lag_mv"] == pytest.approx(5)
+
+
+def test_figures_use_each_conversions_span():
+    records = records_of([(0.1, 9, 0.0)])
+    records[0]["span"] = 0.5
+    assert sine.figures(records, np.zeros(1), np.zeros(1))["code_distance_mv"] == pytest.approx(6.25)
+
+
+# ------------------------------------------------------------------------------
+# Apertures
+# ------------------------------------------------------------------------------
+
+def test_aperture_is_the_gap_between_rising_gates():
+    time = np.arange(0, 3 * PERIOD, 5e-12)
+    gaps = [35e-12, 50e-12, -20e-12]
+    # the falls are 400 ps apart, so only the rising edges give these gaps
+    top = [(PERIOD * n + 1e-9, PERIOD * n + 22e-9) for n in range(3)]
+    sampler = [(fall + 400e-12, rise + gap) for (fall, rise), gap in zip(top, gaps)]
+    data = {"time": time, "v(xdut.xana.ph1e_b)": pwl(time, lows(top)),
+            "v(xdut.xana.ph1s_b)": pwl(time, lows(sampler))}
+    assert sine.apertures(data, VDD) == pytest.approx(gaps, abs=1e-13)
+
+
+def test_aperture_without_a_sampler_edge_fails():
+    time = np.arange(0, PERIOD, 5e-12)
+    data = {"time": time, "v(xdut.xana.ph1e_b)": pwl(time, lows([(1e-9, 22e-9)])),
+            "v(xdut.xana.ph1s_b)": np.zeros(time.size)}
+    with pytest.raises(stage.MeasureError):
+        sine.apertures(data, VDD)
+    del data["v(xdut.xana.ph1s_b)"]
+    with pytest.raises(raw.RawError):
+        sine.apertures(data, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Bus lag
+# ------------------------------------------------------------------------------
+
+def bus_run(joined_at=(24e-9, 24e-9)):
+    """Two conversions; X and the bus ramp at their own rates, PH1E falls at 22 ns."""
+    time = np.arange(0, 2 * PERIOD, 5e-12)
+    sampled = [PERIOD * n + 22e-9 for n in range(2)]
+    joined = [PERIOD * n + offset for n, offset in enumerate(joined_at)]
+    x = 0.05 + 2e6 * time
+    bus = -0.02 + 5e6 * time
+    data = {"time": time,
+            "v(xdut.xana.ph1h)": pwl(time, falls(joined)),
+            "v(xdut.xana.xp)": 0.6 + x / 2, "v(xdut.xana.xn)": 0.6 - x / 2,
+            "v(xdut.xana.busp)": 0.6 + bus / 2, "v(xdut.xana.busn)": 0.6 - bus / 2}
+    records = [dict(start=edge + EDGE / 2, end=edge + 27e-9) for edge in sampled]
+    expected = [(-0.02 + 5e6 * (at + EDGE / 2)) - (0.05 + 2e6 * (edge + EDGE / 2))
+                for at, edge in zip(joined, sampled)]
+    return data, records, expected
+
+
+def test_bus_lag_compares_bus_at_ph1h_with_x_at_ph1e():
+    data, records, expected = bus_run()
+    assert sine.bus_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
+    data, records, expected = bus_run(joined_at=(23e-9, 25e-9))
+    assert sine.bus_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
+
+
+def test_bus_lag_needs_one_ph1h_fall_a_conversion():
+    data, records, _ = bus_run()
+    with pytest.raises(stage.MeasureError):
+        sine.bus_lags(dict(data, **{"v(xdut.xana.ph1h)": np.zeros(data["time"].size)}), VDD, records)
+    twice = np.maximum(data["v(xdut.xana.ph1h)"], pwl(data["time"], falls([30e-9], rise_at=28e-9)))
+    with pytest.raises(stage.MeasureError):
+        sine.bus_lags(dict(data, **{"v(xdut.xana.ph1h)": twice}), VDD, records)
+    del data["v(xdut.xana.busn)"]
+    with pytest.raises(raw.RawError):
+        sine.bus_lags(data, VDD, records)
+
+
+def test_sine_run_must_hold_its_conversions(monkeypatch):
+    for count in (sine.CONVERSIONS - 1, sine.CONVERSIONS + 1):
+        # eight warm-up conversions are skipped, as in every stage bench
+        monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip: [{}] * (count if skip == 8 else 100))
+        with pytest.raises(stage.MeasureError):
+            sine.measure({}, VDD)
