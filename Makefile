@@ -3,11 +3,12 @@
 # ==============================================================================
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables stimulus rtl unit rtl-test signoff test pending clean
+.PHONY: all build tables stimulus rtl layout layout-picture unit rtl-test signoff test pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the sine run at one corner
@@ -18,7 +19,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables stimulus rtl
+build: tables stimulus rtl layout
 
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -29,6 +30,14 @@ stimulus:
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/basrel_ctrl.vvp rtl/basrel_cosim.sv rtl/basrel_ctrl.sv
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/rdac.py
+
+layout-picture:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/rdac.py -rd picture=doc/rdac_layout.png
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -131,45 +131,4 @@ xcpn8 xn cgbn8 t8    t8    sg13_lv_pmos w=32u l=0.13u ng=8
 xcnn9 xn cgn9  t9    vss    sg13_lv_nmos w=16u l=0.13u ng=4
 xcpn9 xn cgbn9 t9    t9    sg13_lv_pmos w=32u l=0.13u ng=8
 
-* ------------------------------------------------------------------------------
-* Tap wells
-* ------------------------------------------------------------------------------
-* The PMOS n-wells, one a tap, are estimated as 5 fF to substrate each.
-cwell0  vrefn vss 5f
-cwell1  t1    vss 5f
-cwell2  t2    vss 5f
-cwell3  t3    vss 5f
-cwell4  t4    vss 5f
-cwell5  t5    vss 5f
-cwell6  t6    vss 5f
-cwell7  t7    vss 5f
-cwell8  t8    vss 5f
-cwell9  t9    vss 5f
-cwell10 t10   vss 5f
-cwell11 t11   vss 5f
-cwell12 t12   vss 5f
-cwell13 t13   vss 5f
-cwell14 t14   vss 5f
-cwell15 t15   vss 5f
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwxp  xp  vss 25f   $ 120 um of Metal2 along the switch row
-cwxn  xn  vss 25f
-cwt1  t1   vss 10f
-cwt2  t2   vss 10f
-cwt3  t3   vss 10f
-cwt4  t4   vss 10f
-cwt5  t5   vss 10f
-cwt6  t6   vss 10f
-cwt7  t7   vss 10f
-cwt8  t8   vss 10f
-cwt9  t9   vss 10f
-cwt10 t10  vss 10f
-cwt11 t11  vss 10f
-cwt12 t12  vss 10f
-cwt13 t13  vss 10f
-cwt14 t14  vss 10f
-cwt15 t15  vss 10f
 .ends rdac

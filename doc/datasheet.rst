@@ -129,6 +129,14 @@ The threshold errors of all comparators over the 30 mismatch samples at tt:
 
 .. image:: thresholds.png
 
+The rdac layout below is the drawn cell as ``layout/rdac.py`` writes it
+(``make layout-picture``), not a simulation. The rppd ladder runs along the
+top with a dummy segment at each end. Each tap has its own switch column under
+its joint, with the xp switches and the xp line above the tap's n-well tie and
+the xn switches and the xn line below it, drawn as mirror images.
+
+.. image:: rdac_layout.png
+
 8. Open items
 =============
 

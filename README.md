@@ -62,9 +62,10 @@ Worst value of each row at each corner, from the whole signoff run of .ci/run on
 | stage_offset | row | at most 7.5 mV | 2.42 | 1.556 | 2.684 | met | schematic, 3 samples |
 <!-- /RESULTS -->
 
-Every figure above comes from the schematic with estimated wire loads. No
-block is drawn yet and the real-number model is not built yet, so no figure
-comes from an extracted layout or from the model. Errors are input-referred and
+Every figure above comes from the schematic with estimated wire loads. rdac
+is drawn now, but the stage benches do not simulate its extraction yet, and
+the real-number model is not built yet, so no figure above comes from an
+extracted layout or from the model. Errors are input-referred and
 given after the stage's gain and offset calibration. The datasheet
 (`doc/datasheet.rst`) adds the side figures, the redundancy budget at each
 corner and the plots.
@@ -83,7 +84,9 @@ the controller testbench, then `signoff run` whole on each configuration in
 into `build/venv` and calls `make test`. After a whole run,
 `python3 doc/results.py build/signoff/basrel/spec "RUN NAME"` rewrites the
 results and CPU tables and `doc/results.rst`, and `python3 doc/plots.py` redraws
-the datasheet's plots (it needs matplotlib).
+the datasheet's plots (it needs matplotlib). `make layout` draws rdac into
+`build/gds/rdac.gds`, and `make layout-picture` also redraws
+`doc/rdac_layout.png`.
 
 The project needs these tools, which this machine provides:
 
@@ -93,6 +96,7 @@ The project needs these tools, which this machine provides:
 | ngspice 45 with XSPICE and d_cosim | every bench; the controller runs in it under Icarus |
 | Icarus Verilog 13 | the controller's testbench and its cosimulation image |
 | Yosys with read_slang | the controller's gate-level test |
+| KLayout 0.30 | the rdac layout script, with the kit's PCells, and its picture |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models (sg13_lv MOS, rppd, cap_cmim, isolbox) |
 | Python 3 with NumPy and pytest | measurement code and its tests; matplotlib only for `doc/plots.py` |
 
