@@ -8,7 +8,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables stimulus rtl layout layout-picture unit rtl-test signoff test pending clean
+.PHONY: all build tables stimulus rtl layout extracted layout-picture unit rtl-test signoff test pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the sine run at one corner
@@ -19,7 +19,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables stimulus rtl layout
+build: tables stimulus rtl layout extracted
 
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -34,6 +34,11 @@ rtl:
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/rdac.py
+
+# the netlist of the drawn rdac that the stage benches simulate
+extracted: layout
+	$(SIGNOFF) extract signoff/rdac.toml rdac
+	$(PYTHON) layout/merge_fingers.py build/extracted/rdac.spice build/extracted/rdac_merged.spice
 
 layout-picture:
 	mkdir -p build/gds

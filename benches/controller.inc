@@ -31,16 +31,14 @@
 
 * SEL and BOOST pass more logic than the clocked outputs, so each adds its gate
 * delay on top of the 250 ps: rise from a comparator edge, fall from PH2. The
-* values come from a trial sg13g2 mapping with buffered fanout into 20 fF, timed
-* in the slow 1p08V 125C, typ 1p20V 25C and fast 1p32V m40C libraries. Only
-* .param vdd tells the corners apart in a deck, so it picks the value: ss_cold
-* below 1.14 V, ff_hot above 1.26 V and tt between.
-* SEL is 0.63 ns late in calibration, where it rises from PH2, and 0.47 ns early
-* after a timeout, where it rises from the clock, both at ss_cold.
-.param sel_rise   = {vdd < 1.14 ? 1.51n : vdd > 1.26 ? 0.66n : 0.97n}
-.param sel_fall   = {vdd < 1.14 ? 0.72n : vdd > 1.26 ? 0.31n : 0.45n}
-.param boost_rise = {vdd < 1.14 ? 1.80n : vdd > 1.26 ? 0.77n : 1.15n}
-.param boost_fall = {vdd < 1.14 ? 1.38n : vdd > 1.26 ? 0.58n : 0.87n}
+* values are printed by sizing/controller_timing.py (the controller mapped to
+* the kit's cells and timed by OpenSTA in its slow, typical and fast libraries).
+* Only .param vdd tells the corners apart in a deck, so it picks the value:
+* ss_cold below 1.14 V, ff_hot above 1.26 V and tt between.
+.param sel_rise   = {vdd < 1.14 ? 1.40n : vdd > 1.26 ? 0.45n : 0.80n}
+.param sel_fall   = {vdd < 1.14 ? 0.68n : vdd > 1.26 ? 0.15n : 0.34n}
+.param boost_rise = {vdd < 1.14 ? 1.84n : vdd > 1.26 ? 0.62n : 1.07n}
+.param boost_fall = {vdd < 1.14 ? 1.44n : vdd > 1.26 ? 0.47n : 0.82n}
 .model ctrl_sel   d_buffer rise_delay={sel_rise}   fall_delay={sel_fall}
 .model ctrl_boost d_buffer rise_delay={boost_rise} fall_delay={boost_fall}
 

@@ -8,13 +8,13 @@ Basrel MDAC loop stability in the amplify phase at three residues
 .param tick   = {tconv / 16}
 .param edge   = 60p
 .param vd     = 0
-.param rpath  = 1T
-.param dtp    = 0
-.param dtn    = 0
-.param dcp    = 0
-.param dcn    = 0
-.param dg     = 0
-.param warmup = 6
+.param rpath  = 10Meg
+.param dtp    = {vrefp}
+.param dtn    = {vrefp}
+.param dcp    = {vdd - 0.75 - vcm}
+.param dcn    = {vdd - 0.75 - vcm}
+.param dg     = {1.2 * vdd}
+.param warmup = 3
 .csparam tconv  = {tconv}
 .csparam tick   = {tick}
 .csparam tsample = {warmup * tconv + 15 * tick}
@@ -82,9 +82,12 @@ xcln   outn   0      cap_cmim w=16.3u l=16.3u
 * The summing nodes return through the differential output, with their common
 * mode held at the transient's level; tied to the outputs they would also admit
 * a latched state with the input pair off. The control node returns to the
-* output common mode, and the boosted select line to its lifted level. Each
+* output common mode, the boosted select line to its lifted level, the bus,
+* whose comparators are left out, to X, and X, which every switch leaves at the
+* transient's start, to the input. Each
 * path has a source set from the transient, so the operating point keeps both
-* loops closed at DC. The paths are 1 TOhm in the transient and 10 MOhm for the
+* loops closed at DC; the first operating point, which only reads the ladder,
+* starts them from estimates. The paths are 1 TOhm in the transient and 10 MOhm for the
 * operating point and AC (open above 100 kHz), because the off switches leak
 * some pA and would pull a node held by 1 TOhm far from its transient level.
 etp    ptp1   0      outp   outn 0.5
@@ -99,6 +102,10 @@ rdcn   ctrl   pcn    {2*rpath}
 vdcn   pcn    outn   dc {dcn}
 vdg    pg     0      dc {dg}
 rdg    g8     pg     {rpath}
+rdbp   busp   xp     {rpath}
+rdbn   busn   xn     {rpath}
+rdxp   xp     inp    {rpath}
+rdxn   xn     inn    {rpath}
 
 * Node guesses for the operating point, replaced by the transient's levels
 * before it runs. Without them the operating point can settle elsewhere.
@@ -115,7 +122,10 @@ rdg    g8     pg     {rpath}
 .param n_gtail = 0.45
 .nodeset v(tp)={n_tp} v(tn)={n_tn} v(outp)={n_outp} v(outn)={n_outn} v(ctrl)={n_ctrl}
 + v(xota.o1p)={n_o1p} v(xota.o1n)={n_o1n} v(xota.fp)={n_fp} v(xota.fn)={n_fn} v(xota.tail)={n_tail} v(xota.gtail)={n_gtail}
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground gives the nodes that float while every
+* switch is open a path for the operating point; its currents move the
+* operating point by under 1 mV through the 10 MOhm paths.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -144,16 +154,13 @@ let dac_mv = 1000 * dac_op
 echo "dac_level_mv = $&dac_mv"
 set dac = "$&dac_op"
 
-while const.index < 3
+while const.index lt 3
   setplot const
   let vdin = $dac + residues[index] / 8
+  let target_mv = 1000 * residues[index]
+  set target = "$&target_mv"
   alterparam vd = $&vdin
   alterparam rpath = 1T
-  alterparam dtp = 0
-  alterparam dtn = 0
-  alterparam dcp = 0
-  alterparam dcn = 0
-  alterparam dg = 0
   reset
 
 * --------------------------------------------------------------------------
@@ -175,6 +182,18 @@ while const.index < 3
   set ptran = $curplot
   let residue_mv = 1000 * (outp_tran - outn_tran)
   set residue = "$&residue_mv"
+
+* A transient that failed or stopped early, or missed its residue by more than
+* the stage offset allows, leaves this residue without margins.
+  set usable = 0
+  let reached = time[length(time) - 1]
+  let missed = abs(residue_mv - $target)
+  let good_run = (reached gt 0.999 * tsample) & (missed lt 60)
+  if good_run
+    set usable = 1
+  else
+    echo "error: the transient for a residue of $target mV gave $&residue_mv mV"
+  end
 
   let dtpv = tp_tran - (outp_tran - outn_tran) / 2
   let dtnv = tn_tran - (outn_tran - outp_tran) / 2
@@ -206,7 +225,7 @@ while const.index < 3
   let out_dm_op = 1000 * (v(outp) - v(outn))
   let sum_cm_op = 1000 * (v(tp) + v(tn)) / 2
   let sum_cm_tran = 1000 * ({$ptran}.tp_tran + {$ptran}.tn_tran) / 2
-  echo "# residue $&residue_mv mV: output $&out_dm_op mV at the operating point, summing node $&sum_cm_op mV against $&sum_cm_tran mV in the transient"
+  echo "# residue $residue mV: output $&out_dm_op mV at the operating point, summing node $&sum_cm_op mV against $&sum_cm_tran mV in the transient"
 
 * --------------------------------------------------------------------------
 * Tian injections: differential, then common mode; voltage, then current
@@ -268,20 +287,24 @@ while const.index < 3
   meas ac cm_unity when cm_db=0 fall=1
   set dm_margin = -1000
   set cm_margin = -1000
-  if dm_unity > 0
+  if $usable = 0
+    let dm_unity = -1
+    let cm_unity = -1
+  end
+  if dm_unity gt 0
     let dm_phase = -1000
     meas ac dm_phase find dm_deg at=$&dm_unity
-    if dm_phase > -999
+    if dm_phase gt -999
       let dm_value = 180 + dm_phase
       let dm_mhz = dm_unity / 1e6
       echo "# differential loop: $&dm_value deg at $&dm_mhz MHz"
       set dm_margin = "$&dm_value"
     end
   end
-  if cm_unity > 0
+  if cm_unity gt 0
     let cm_phase = -1000
     meas ac cm_phase find cm_deg at=$&cm_unity
-    if cm_phase > -999
+    if cm_phase gt -999
       let cm_value = 180 + cm_phase
       let cm_mhz = cm_unity / 1e6
       echo "# common-mode loop: $&cm_value deg at $&cm_mhz MHz"
@@ -297,7 +320,7 @@ while const.index < 3
     let gain_mid = -1000
     meas ac loop_mid find dm_db at=10e6
     meas ac gain_mid find ota_db at=10e6
-    if gain_mid > -999
+    if gain_mid gt -999
       let beta = 10^((loop_mid - gain_mid) / 20)
       let gbw = 10 * 10^(gain_mid / 20)
       let dc_gain = ota_db[0]
@@ -305,7 +328,7 @@ while const.index < 3
       echo "ota_gbw_mhz = $&gbw"
       echo "dc_gain_db = $&dc_gain"
     end
-    if dm_unity > 0
+    if dm_unity gt 0
       let tau = 1e9 / (2 * pi * dm_unity)
       echo "closed_loop_tau_ns = $&tau"
     end
@@ -314,10 +337,10 @@ while const.index < 3
   let residues_mv[index] = $residue
   let dm_margins[index] = $dm_margin
   let cm_margins[index] = $cm_margin
-  if $dm_margin > -999
+  if $dm_margin gt -999
     let found = found + 1
   end
-  if $cm_margin > -999
+  if $cm_margin gt -999
     let found = found + 1
   end
   let index = index + 1
@@ -328,15 +351,22 @@ end
 if found = 6
   let dm_worst = vecmin(dm_margins)
   let cm_worst = vecmin(cm_margins)
-  echo "residue_low_mv = $&residues_mv[0]"
-  echo "residue_zero_mv = $&residues_mv[1]"
-  echo "residue_high_mv = $&residues_mv[2]"
-  echo "dm_margin_low_deg = $&dm_margins[0]"
-  echo "dm_margin_zero_deg = $&dm_margins[1]"
-  echo "dm_margin_high_deg = $&dm_margins[2]"
-  echo "cm_margin_low_deg = $&cm_margins[0]"
-  echo "cm_margin_zero_deg = $&cm_margins[1]"
-  echo "cm_margin_high_deg = $&cm_margins[2]"
+  let residue_low = residues_mv[0]
+  let residue_high = residues_mv[2]
+  let dm_low = dm_margins[0]
+  let dm_zero = dm_margins[1]
+  let dm_high = dm_margins[2]
+  let cm_low = cm_margins[0]
+  let cm_zero = cm_margins[1]
+  let cm_high = cm_margins[2]
+  echo "residue_low_mv = $&residue_low"
+  echo "residue_high_mv = $&residue_high"
+  echo "dm_margin_low_deg = $&dm_low"
+  echo "dm_margin_zero_deg = $&dm_zero"
+  echo "dm_margin_high_deg = $&dm_high"
+  echo "cm_margin_low_deg = $&cm_low"
+  echo "cm_margin_zero_deg = $&cm_zero"
+  echo "cm_margin_high_deg = $&cm_high"
   echo "dm_phase_margin_deg = $&dm_worst"
   echo "cm_phase_margin_deg = $&cm_worst"
 else

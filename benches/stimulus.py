@@ -123,25 +123,26 @@ def sine_sources():
 SINE_CONVERSIONS = 100
 POWER_CONVERSIONS = 10
 
+# bench: (sources, conversions, warm-up conversions)
 BENCHES = {
-    "residue": (lambda: stepped_sources(residue_schedule()), len(residue_schedule())),
-    "settle": (lambda: stepped_sources(settle_schedule()), len(settle_schedule())),
-    "startup": (lambda: stepped_sources(startup_schedule()), len(startup_schedule())),
-    "stress": (lambda: stepped_sources(stress_schedule()), len(stress_schedule())),
-    "sine": (sine_sources, WARMUP + SINE_CONVERSIONS),
-    "power": (sine_sources, WARMUP + POWER_CONVERSIONS),
+    "residue": (lambda: stepped_sources(residue_schedule()), len(residue_schedule()), WARMUP),
+    "settle": (lambda: stepped_sources(settle_schedule()), len(settle_schedule()), settle.WARMUP),
+    "startup": (lambda: stepped_sources(startup_schedule()), len(startup_schedule()), 0),
+    "stress": (lambda: stepped_sources(stress_schedule()), len(stress_schedule()), 0),
+    "sine": (sine_sources, WARMUP + SINE_CONVERSIONS, WARMUP),
+    "power": (sine_sources, WARMUP + POWER_CONVERSIONS, WARMUP),
 }
 
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for bench, (make, conversions) in BENCHES.items():
+    for bench, (make, conversions, warmup) in BENCHES.items():
         path = os.path.join(OUT, f"{bench}_stimulus.inc")
         header = ["* " + "=" * 78,
                   f"* {bench}_stimulus.inc  made by benches/stimulus.py, do not edit",
                   "* " + "=" * 78]
         with open(path, "w") as handle:
-            lines = header + [f".param conversions = {conversions}"] + make()
+            lines = header + [f".param conversions = {conversions}", f".param warmup = {warmup}"] + make()
             handle.write("\n".join(lines) + "\n")
         print(f"stimulus: {path}")
 

@@ -20,10 +20,10 @@ xn  out in vss vss sg13_lv_nmos w={wn} l={l} ng={max(1, ceil(wn/4e-6 - 1e-3))}
 * While boosted, the precharge PMOS drain sits up to 0.25 V above its n-well,
 * which leaks under 1 pA.
 .subckt selects_line sel plate gate gate_b vdd vss
-xinv   gate_b sel    vdd    vdd  sg13_lv_pmos w=6u  l=0.13u ng=2   $ 2 x 32 um PMOS gates in 60 ps
-xinvn  gate_b sel    vss    vss  sg13_lv_nmos w=3u  l=0.13u ng=1
-xpre   mid    gate_b vdd    vdd  sg13_lv_pmos w=6u  l=0.13u ng=2   $ precharge 70 fF in 150 ps
-xcut   gate   plate  mid    vdd  sg13_lv_pmos w=6u  l=0.13u ng=2   $ opens as the plate rises
+xinv   gate_b sel    vdd    vdd  sg13_lv_pmos w=8u  l=0.13u ng=2   $ 2 x 48 um PMOS gates
+xinvn  gate_b sel    vss    vss  sg13_lv_nmos w=6u  l=0.13u ng=2   $ PMOS gates on within 100 ps
+xpre   mid    gate_b vdd    vdd  sg13_lv_pmos w=12u l=0.13u ng=3   $ precharge 100 fF in 150 ps
+xcut   gate   plate  mid    vdd  sg13_lv_pmos w=12u l=0.13u ng=3   $ opens as the plate rises
 xhold  gate   gate_b vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=1   $ holds unselected lines down
 xlift  plate  gate               cap_cmim     w=4.5u l=4.5u         $ 30 fF, 0.15 to 0.2 VDD of lift
 cwire  gate   vss    10f                                           $ wire estimate

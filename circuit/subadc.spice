@@ -2,8 +2,9 @@
 * subadc.spice  Fifteen comparators on the held X bus and the ladder taps
 * ==============================================================================
 
-.subckt subadc xp xn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hold strobe p1 p2 p3 p4
-+ p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vdd vss
+.subckt subadc xp xn busp busn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hold strobe p1 p2
++ p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vdd
++ vss
 
 * X bus gates and the boosted hold line
 xbus   xp xn busp busn hold hg hg_b vdd vss bus_switch

@@ -6,7 +6,7 @@
 A case starts where the select opens: at the last of the 15 comparator
 decisions after the strobe rises, or at the tick-9 timeout if that comes
 first. X_p is compared 6 ns later with the settled level of tap j and X_n with
-that of tap 15 - j (code j), taken just before PH2 falls, when no current
+that of tap 15 - j (code j), taken 0.5 ns before PH2 falls, when no current
 flows in the tap switch, so that the droop of the tap itself counts as error.
 """
 
@@ -20,6 +20,11 @@ from measure import raw, stage, waveform
 WARMUP = 2
 AFTER_START = 6e-9
 TIMEOUT_TICK = 9
+
+# The settled tap is read 0.5 ns before PH2 falls. Closer to the edge, the
+# falling PH2 already moves the summing nodes and, through X, the tap (0.35 mV
+# at 20 ps before the edge at tt).
+TAP_LEAD = 0.5e-9
 
 # DC inputs 1 mV either side of thresholds 1, 8 and 15
 DC_THRESHOLDS = (1, 8, 15)
@@ -90,7 +95,7 @@ def errors(data, vdd, records, fs_msps, first=WARMUP):
     result = []
     for number, record in enumerate(records, start=first):
         at = case_start(data, time, vdd, record, strobes, number, fs_msps) + AFTER_START
-        settled = record["end"] - stage.RESIDUE_LEAD
+        settled = record["end"] - TAP_LEAD
         if at > settled:
             raise stage.MeasureError(f"the settle instant of conversion {number} lies past PH2")
         code = record["code"]
