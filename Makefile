@@ -8,7 +8,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables stimulus rtl layout extracted layout-picture unit rtl-test signoff test pending clean
+.PHONY: crossings all build tables stimulus rtl layout extracted layout-picture unit rtl-test signoff test pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the sine run at one corner
@@ -63,6 +63,27 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: build unit rtl-test pending signoff
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench once at each crossed corner. The five benches run
+# at once, each through the corners in turn, because a bench's runs share one
+# folder. The figures land in build/crossings/BENCH-CORNER.log.
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs ff_wcs
+CROSSING_BENCHES := settle stress stability comparator rdac
+
+crossings: build
+	mkdir -p build/crossings
+	$(MAKE) -j5 $(addprefix crossing-,$(CROSSING_BENCHES))
+	@grep -H "^row" build/crossings/*.log
+
+crossing-%:
+	config=crossings/basrel.toml; [ $* = rdac ] && config=crossings/rdac.toml; \
+	samples=; [ $* = comparator ] && samples="--samples 0"; \
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim $$config $* --corner $$corner $$samples > build/crossings/$*-$$corner.log 2>&1; \
+	done
 
 clean:
 	rm -rf build

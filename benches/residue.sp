@@ -9,7 +9,7 @@ Basrel residue run, five calibration levels and 32 DC inputs
 .include $ROOT/circuit/mdac.spice
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/stage.inc
-.include $ROOT/benches/mdac_state.inc
+.include $ROOT/benches/stage_start.inc
 .include $ROOT/build/benches/residue_stimulus.inc
 
 * 10 GOhm from every node to ground gives the nodes that float at DC (X, the
@@ -22,14 +22,6 @@ Basrel residue run, five calibration levels and 32 DC inputs
 set xtrtol=7
 save v(inp) v(inn) v(outp) v(outn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(code3)
 + v(xdut.xana.ph1e) v(xdut.xana.ph2) v(cal) v(cal_level0) v(cal_level1) v(cal_level2)
-
-* The DC inputs sit at fractions of the span that this corner's ladder has,
-* read from an operating point before the transient.
-op
-let span_op = v(vrefp) - v(vrefn)
-echo "# span at the operating point: $&span_op V"
-alterparam span = $&span_op
-reset
 run
 write residue.raw
 .endc

@@ -9,7 +9,7 @@ Basrel X settling, largest steps at both ladder ends and mid-ladder
 .include $ROOT/circuit/mdac.spice
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/stage.inc
-.include $ROOT/benches/mdac_state.inc
+.include $ROOT/benches/stage_start.inc
 .include $ROOT/build/benches/settle_stimulus.inc
 .csparam tmeasure = {tzero + warmup * tconv}
 
@@ -32,13 +32,6 @@ save v(inp) v(inn) v(outp) v(outn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) 
 + v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.p13) v(xdut.p14) v(xdut.p15)
 + v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7) v(xdut.n8)
 + v(xdut.n9) v(xdut.n10) v(xdut.n11) v(xdut.n12) v(xdut.n13) v(xdut.n14) v(xdut.n15)
-
-* DC inputs at fractions of this corner's span, read from an operating point
-op
-let span_op = v(vrefp) - v(vrefn)
-echo "# span at the operating point: $&span_op V"
-alterparam span = $&span_op
-reset
 
 stop when time = $&tmeasure
 run

@@ -3,6 +3,8 @@ Basrel MDAC loop stability in the amplify phase at three residues
 * stability.sp  MDAC loop gains in PH2 by Tian's method
 * ==============================================================================
 .include $ROOT/circuit/mdac.spice
+.include $ROOT/circuit/subadc.spice
+.include $ROOT/benches/start_state.inc
 
 .param tconv  = {1u / fs_msps}
 .param tick   = {tconv / 16}
@@ -14,6 +16,7 @@ Basrel MDAC loop stability in the amplify phase at three residues
 .param dcp    = {vdd - 0.75 - vcm}
 .param dcn    = {vdd - 0.75 - vcm}
 .param dg     = {1.2 * vdd}
+.param selected = 1
 .param warmup = 3
 .csparam tconv  = {tconv}
 .csparam tick   = {tick}
@@ -37,15 +40,17 @@ rinn   inn_src  inn    50
 * Controller levels
 * ------------------------------------------------------------------------------
 * Clocked in the transient; the dc values hold the PH2 state, with code 8
-* selected, for the operating point and AC.
+* selected, for the operating point and AC. With selected = 0 they hold the
+* PH2 state before the select, X floating on its sample.
 vph1   ph1_in   0  dc 0     pulse(0 {vdd} 0 {edge} {edge} {7*tick} {tconv})
 vph2   ph2_in   0  dc {vdd} pulse(0 {vdd} {7.5*tick} {edge} {edge} {8*tick-edge} {tconv})
-vsel   sel_in   0  dc {vdd} pulse(0 {vdd} {8.5*tick} {edge} {edge} {7*tick+0.45n} {tconv})
+vsel   sel_in   0  dc {selected*vdd} pulse(0 {vdd} {8.5*tick} {edge} {edge} {7*tick+0.45n} {tconv})
 
 * ------------------------------------------------------------------------------
-* Stage without the sub-ADC
+* Stage without the controller
 * ------------------------------------------------------------------------------
-* The comparators sit behind the open bus gates in PH2, so only the gates load X.
+* The comparators are idle, their hold switches open in PH2, so they load X
+* as in a conversion.
 xdrv   ph1_in ph1_in ph1_in ph1_in ph2_in 0 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h
 +      ph2 ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
 xsel   sel_in 0 0 0 0 0 0 0 0 sel_in 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
@@ -55,7 +60,8 @@ xsmpn  inn xn ph1s ph1s_b vdd 0 bootstrap_switch
 xdac   vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 xp xn g0 g1 g2 g3 g4 g5 g6 g7
 +      g8 g9 g10 g11 g12 g13 g14 g15 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14
 +      gb15 cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
-xbus   xp xn busp busn ph1h hg hg_b vdd 0 bus_switch
+xadc   xp xn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ph1h 0 p1 p2 p3 p4 p5 p6 p7 p8 p9
++      p10 p11 p12 p13 p14 p15 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vdd 0 subadc
 
 * ------------------------------------------------------------------------------
 * MDAC
@@ -82,9 +88,8 @@ xcln   outn   0      cap_cmim w=16.3u l=16.3u
 * The summing nodes return through the differential output, with their common
 * mode held at the transient's level; tied to the outputs they would also admit
 * a latched state with the input pair off. The control node returns to the
-* output common mode, the boosted select line to its lifted level, the bus,
-* whose comparators are left out, to X, and X, which every switch leaves at the
-* transient's start, to the input. Each
+* output common mode, the boosted select line to its lifted level, and X,
+* which every switch leaves at the transient's start, to the input. Each
 * path has a source set from the transient, so the operating point keeps both
 * loops closed at DC; the first operating point, which only reads the ladder,
 * starts them from estimates. The paths are 1 TOhm in the transient and 10 MOhm for the
@@ -102,10 +107,13 @@ rdcn   ctrl   pcn    {2*rpath}
 vdcn   pcn    outn   dc {dcn}
 vdg    pg     0      dc {dg}
 rdg    g8     pg     {rpath}
-rdbp   busp   xp     {rpath}
-rdbn   busn   xn     {rpath}
 rdxp   xp     inp    {rpath}
 rdxn   xn     inn    {rpath}
+
+* The common-mode loop starts from its settled levels, so three conversions
+* bring the transient to its PH2 state.
+.ic v(ctrl)={ctrl_start} v(xcmfb.rap)={refresh_a} v(xcmfb.ran)={refresh_a}
++   v(xcmfb.rbp)={refresh_b} v(xcmfb.rbn)={refresh_b}
 
 * Node guesses for the operating point, replaced by the transient's levels
 * before it runs. Without them the operating point can settle elsewhere.
@@ -154,8 +162,15 @@ let dac_mv = 1000 * dac_op
 echo "dac_level_mv = $&dac_mv"
 set dac = "$&dac_op"
 
-while const.index lt 3
+* Passes 0 to 2 take the three residues; pass 3 repeats the last one with the
+* select off, X floating on its sample as between the strobe and the select,
+* where the feedback factor is higher.
+while const.index lt 4
   setplot const
+  if index eq 3
+    alterparam selected = 0
+    reset
+  else
   let vdin = $dac + residues[index] / 8
   let target_mv = 1000 * residues[index]
   set target = "$&target_mv"
@@ -217,6 +232,7 @@ while const.index lt 3
   alterparam n_tail = $&tail_tran
   alterparam n_gtail = $&gt_tran
   reset
+  end
 
 * --------------------------------------------------------------------------
 * Operating point in PH2, against the transient
@@ -334,14 +350,23 @@ while const.index lt 3
     end
   end
   setplot const
-  let residues_mv[index] = $residue
-  let dm_margins[index] = $dm_margin
-  let cm_margins[index] = $cm_margin
-  if $dm_margin gt -999
-    let found = found + 1
-  end
-  if $cm_margin gt -999
-    let found = found + 1
+  if index lt 3
+    let residues_mv[index] = $residue
+    let dm_margins[index] = $dm_margin
+    let cm_margins[index] = $cm_margin
+    if $dm_margin gt -999
+      let found = found + 1
+    end
+    if $cm_margin gt -999
+      let found = found + 1
+    end
+  else
+    if $dm_margin gt -999
+      echo "dm_margin_floating_deg = $dm_margin"
+    end
+    if $cm_margin gt -999
+      echo "cm_margin_floating_deg = $cm_margin"
+    end
   end
   let index = index + 1
 end

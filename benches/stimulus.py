@@ -7,8 +7,8 @@
 Times are written as expressions of tclk and tzero (stage.inc), so one file
 serves every sampling rate. Inputs change at tick 12 of the conversion before,
 while the samplers are off. An input that follows the ladder is written as an
-expression of the parameter span, which the deck may set from an operating
-point before its transient.
+expression of the parameter span, set from the corner's ladder_span
+(benches/start_state.inc).
 """
 
 import os
@@ -27,7 +27,6 @@ CAL_CODES = [6, 7, 8, 8, 9]
 SINE_HZ = 9.7e6
 SINE_DBFS = -1.0
 FULL_SCALE = 0.5
-SPAN_DEFAULT = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -90,7 +89,7 @@ def logic_text(value):
 def stepped_sources(schedule):
     lines = []
     if any(row.get("vd_span", 0) for row in schedule):
-        lines.append(f".param span = {SPAN_DEFAULT}")
+        lines.append(".param span = {ladder_span}")
     for name, sign in (("inp", 1), ("inn", -1)):
         levels = [(0.6 + sign * row["vd"] / 2, sign * row.get("vd_span", 0.0) / 2) for row in schedule]
         lines += pwl(f"v{name}", f"{name}_src", "0", levels, text=level_text)

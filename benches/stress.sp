@@ -9,7 +9,7 @@ Basrel terminal voltages over three conversions at the input extremes
 .include $ROOT/circuit/mdac.spice
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/stage.inc
-.include $ROOT/benches/mdac_state.inc
+.include $ROOT/benches/stage_start.inc
 .include $ROOT/build/benches/stress_stimulus.inc
 
 * 10 GOhm from every node to ground gives the nodes that float at DC (X, the

@@ -2,22 +2,26 @@
 * comparator.spice  StrongArm comparator with kickback neutralization
 * ==============================================================================
 
-.subckt comparator inp inn refp refn hold hold_b strobe outp outn vdd vss m=1
+.subckt comparator xp xn refp refn hold hold_b strobe outp outn vdd vss m=1
 
 * Parameter m scales the input side: 1 for the mid-ladder comparators, 2 for
 * those whose references sit within two segments of a ladder end.
 
-* Held references
-* Each tap is sampled onto its reference gate while the X bus tracks X, and
-* held from before the strobe. A switch is 1/19 of a bus gate for each unit of
-* m, because the bus carries 19 units of input pairs, so both held nodes take
-* the same injection and the same kickback per volt.
-xsnp     refp       hold       refp_local refp sg13_lv_nmos w={0.8u*m} l=0.13u ng=1   $ 1/19 of a bus gate a unit
-xspp     refp       hold_b     refp_local refp sg13_lv_pmos w={1.6u*m} l=0.13u ng=1   $ 1/19 of a bus gate a unit
-xsnn     refn       hold       refn_local refn sg13_lv_nmos w={0.8u*m} l=0.13u ng=1   $ matched to xsnp
-xspn     refn       hold_b     refn_local refn sg13_lv_pmos w={1.6u*m} l=0.13u ng=1   $ matched to xspp
-xisop    refp       vdd        vss             isolbox      w=4u       l=4u            $ p-well of xsnp on its tap
-xison    refn       vdd        vss             isolbox      w=4u       l=4u            $ p-well of xsnn on its tap
+* Held inputs
+* Each comparator samples X and its two taps onto its own input gates while the
+* hold line is high, and decides on these copies after the line falls. The
+* four switches are equal, so every held node takes the same injection and,
+* with equal gate loads, the same kickback per volt; no other comparator's
+* decision reaches them. Bulks sit on the supplies: a bulk on X would couple
+* the held copy to X, which moves as the amplifier starts.
+xhnp     xp         hold       inp        vss  sg13_lv_nmos w={2u*m} l=0.13u ng={m}    $ 2.8 kOhm at ss_cold, 0.18 ns with its gate
+xhpp     xp         hold_b     inp        vdd  sg13_lv_pmos w={4u*m} l=0.13u ng={m}
+xhnn     xn         hold       inn        vss  sg13_lv_nmos w={2u*m} l=0.13u ng={m}    $ matched to xhnp
+xhpn     xn         hold_b     inn        vdd  sg13_lv_pmos w={4u*m} l=0.13u ng={m}
+xsnp     refp       hold       refp_local vss  sg13_lv_nmos w={2u*m} l=0.13u ng={m}    $ matched to xhnp
+xspp     refp       hold_b     refp_local vdd  sg13_lv_pmos w={4u*m} l=0.13u ng={m}
+xsnn     refn       hold       refn_local vss  sg13_lv_nmos w={2u*m} l=0.13u ng={m}    $ matched to xhnp
+xspn     refn       hold_b     refn_local vdd  sg13_lv_pmos w={4u*m} l=0.13u ng={m}
 
 * Tail
 xtail    tail       strobe     vss  vss  sg13_lv_nmos w={4u*m} l=0.13u  ng={2*m} $ 20 mV at 0.4 mA a unit, edge slow enough for dp
@@ -36,7 +40,7 @@ xneu_rfn dn         refn_local dn   vss  sg13_lv_nmos w={1u*m} l=0.13u  ng={m}  
 
 * Channel charge compensation
 * These devices shed their channel when STROBE rises, while the pairs build
-* theirs, so half of the pairs' signal-dependent gate charge never reaches the
+* theirs, so half of the pairs' signal-dependent gate charge stays off the
 * held nodes.
 xcmp_inp strobe     inp        strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ half of the xinp channel
 xcmp_inn strobe     inn        strobe vss sg13_lv_nmos w={2.5u*m} l=1u   ng={m}  $ half of the xinn channel
@@ -70,6 +74,10 @@ xoutn_p  outn       latn       vdd  vdd  sg13_lv_pmos w=1.5u  l=0.13u  ng=1   $ 
 xoutn_n  outn       latn       vss  vss  sg13_lv_nmos w=2u    l=0.13u  ng=1   $ matched to xoutp_n
 
 * Wire estimates
+cw_inp   inp        vss  2f
+cw_inn   inn        vss  2f
+cw_rfp   refp_local vss  2f
+cw_rfn   refn_local vss  2f
 cw_dp    dp         vss  1f
 cw_dn    dn         vss  1f
 cw_latp  latp       vss  1f

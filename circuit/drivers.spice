@@ -22,6 +22,16 @@ xnb  out b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends drivers_nor2
 
 * ------------------------------------------------------------------------------
+* Two-input NAND
+* ------------------------------------------------------------------------------
+.subckt drivers_nand2 a b out vdd vss
+xpa  out a   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb  out b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xna  out a   mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnb  mid b   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends drivers_nand2
+
+* ------------------------------------------------------------------------------
 * Driver bank
 * ------------------------------------------------------------------------------
 .subckt drivers ph1s_in ph1_in ph1e_in ph1h_in ph2_in strobe_in calp7_in calp8_in calp9_in caln7_in
@@ -47,11 +57,13 @@ xs8  ph1s_b   ph1s    vdd vss drivers_inv wn=2u   wp=4u
 * bus hold phase
 * PH1H stays high while PH1S, delayed by two more stages, is high, so the bus
 * gates open after the samplers at every corner. In calibration PH1S stays low
-* and the chain alone sets the fall.
-xh1  ph1h_in  h1      vdd vss drivers_inv wn=1u   wp=2u
-xh2  h1       h2      vdd vss drivers_inv wn=1u   wp=2u
-xh3  h2       h3      vdd vss drivers_inv wn=1u   wp=2u
-xh4  h3       h4      vdd vss drivers_inv wn=1u   wp=2u
+* and the chain alone sets the fall, which it holds about as late, because the
+* calibration gates open with PH1H: once they opened 70 ps after the top plates,
+* and a calibration conversion took 0.6 mV more offset than a sampled one.
+xh1  ph1h_in  h1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channels set the delay
+xh2  h1       h2      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xh3  h2       h3      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xh4  h3       h4      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
 xh5  ph1s     q1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channel sets the gap
 xh6  q1       q2      vdd vss drivers_inv wn=1u   wp=2u
 xh7  h4       q2      hb      vdd vss drivers_nor2
@@ -72,17 +84,20 @@ xt3  t2       t3      vdd vss drivers_inv wn=6u   wp=12u
 xt4  t3       strobe  vdd vss drivers_inv wn=24u  wp=48u   $ 100 ps edges into 0.9 pF
 
 * calibration gates
-xcp7b  calp7_in cgbp7  vdd vss drivers_inv wn=1u wp=2u
+* Each gate is enabled by its level from the controller and timed by PH1H, so
+* it opens after the top plates, as the samplers do; its charge then lands on
+* X after the charge on Cs is frozen.
+xcp7b  calp7_in ph1h cgbp7  vdd vss drivers_nand2
 xcp7   cgbp7    cgp7   vdd vss drivers_inv wn=1u wp=2u
-xcp8b  calp8_in cgbp8  vdd vss drivers_inv wn=1u wp=2u
+xcp8b  calp8_in ph1h cgbp8  vdd vss drivers_nand2
 xcp8   cgbp8    cgp8   vdd vss drivers_inv wn=1u wp=2u
-xcp9b  calp9_in cgbp9  vdd vss drivers_inv wn=1u wp=2u
+xcp9b  calp9_in ph1h cgbp9  vdd vss drivers_nand2
 xcp9   cgbp9    cgp9   vdd vss drivers_inv wn=1u wp=2u
-xcn7b  caln7_in cgbn7  vdd vss drivers_inv wn=1u wp=2u
+xcn7b  caln7_in ph1h cgbn7  vdd vss drivers_nand2
 xcn7   cgbn7    cgn7   vdd vss drivers_inv wn=1u wp=2u
-xcn8b  caln8_in cgbn8  vdd vss drivers_inv wn=1u wp=2u
+xcn8b  caln8_in ph1h cgbn8  vdd vss drivers_nand2
 xcn8   cgbn8    cgn8   vdd vss drivers_inv wn=1u wp=2u
-xcn9b  caln9_in cgbn9  vdd vss drivers_inv wn=1u wp=2u
+xcn9b  caln9_in ph1h cgbn9  vdd vss drivers_nand2
 xcn9   cgbn9    cgn9   vdd vss drivers_inv wn=1u wp=2u
 
 * wire estimates

@@ -5,9 +5,11 @@
 
 A case starts where the select opens: at the last of the 15 comparator
 decisions after the strobe rises, or at the tick-9 timeout if that comes
-first. X_p is compared 6 ns later with the settled level of tap j and X_n with
-that of tap 15 - j (code j), taken 0.5 ns before PH2 falls, when no current
-flows in the tap switch, so that the droop of the tap itself counts as error.
+first. From 6 ns later until the tap is read, X_p must stay near the settled
+level of tap j and X_n near that of tap 15 - j (code j); the error of a side
+is its largest distance over that window, so that ringing after the 6 ns
+counts. The settled tap is read 0.5 ns before PH2 falls, when no current flows
+in the tap switch, so that the droop of the tap itself counts as error.
 """
 
 import sys
@@ -33,12 +35,23 @@ DC_MARGIN = 1e-3
 # Forced codes as (CAL_LEVEL, CAL_CODE, differential input). Each moves both
 # sides of X by at least 56 mV, one segment plus a comparator error. Levels 1
 # and 3 come from the ladder at mid-ladder; level 7 samples the input, and
-# +/-0.26 V holds the step for any span from 0.44 to 0.5 V.
+# +/-0.26 V holds the step for any span from 0.44 to 0.5 V. These residues lie
+# far outside the back end's range, so the OTA's output saturates.
 FORCED = (
     (1, 9,   0.0),
     (3, 5,   0.0),
     (7, 0,  -0.26),
     (7, 15,  0.26),
+)
+
+# Forced codes on a sampled input that leave the residue at +/-0.45 V, the
+# largest steps with the OTA in its linear range: (CAL_CODE, residue). The input
+# is the code's DAC level plus residue / 8, at mid-ladder and at both ends.
+IN_RANGE = (
+    (7,   0.45),
+    (8,  -0.45),
+    (0,   0.45),
+    (15, -0.45),
 )
 
 
@@ -50,6 +63,8 @@ def cases():
             found.append(dict(vd=side * DC_MARGIN, vd_span=(threshold - 8) / 8))
     for level, code, vd in FORCED:
         found.append(dict(vd=vd, vd_span=0.0, cal=1, level=level, code=code))
+    for code, residue in IN_RANGE:
+        found.append(dict(vd=residue / 8, vd_span=(2 * code - 15) / 16, cal=1, level=7, code=code))
     return found
 
 
@@ -99,11 +114,12 @@ def errors(data, vdd, records, fs_msps, first=WARMUP):
         if at > settled:
             raise stage.MeasureError(f"the settle instant of conversion {number} lies past PH2")
         code = record["code"]
+        window = np.concatenate([[at], time[(time > at) & (time < settled)], [settled]])
         pair = []
         for node, tap in (("v(xdut.xana.xp)", code), ("v(xdut.xana.xn)", 15 - code)):
-            x_value = waveform.sample(time, raw.vector(data, node), at)[0]
-            tap_value = waveform.sample(time, raw.vector(data, tap_name(tap)), settled)[0]
-            pair.append(x_value - tap_value)
+            distance = waveform.sample(time, raw.vector(data, node), window)
+            distance = distance - waveform.sample(time, raw.vector(data, tap_name(tap)), settled)[0]
+            pair.append(float(distance[np.argmax(np.abs(distance))]))
         result.append(pair)
     return np.array(result)
 

@@ -17,8 +17,9 @@ import numpy as np
 
 from measure import raw, waveform
 
-# the common-mode loop needs about eight conversions from the operating point
-WARMUP = 8
+# The decks start the common-mode loop from its settled state (mdac_state.inc),
+# so two warm-up conversions suffice.
+WARMUP = 2
 RESIDUE_LEAD = 20e-12
 CODE_DELAY = 1e-9
 TICKS = 16

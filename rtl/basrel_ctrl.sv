@@ -39,6 +39,8 @@ module basrel_ctrl (
   logic [2:0]  gate_n;
   logic [3:0]  select_code;
   logic        sample_input;
+  logic [2:0]  level_p;
+  logic [2:0]  level_n;
 
   // ----------------------------------------------------------------------------
   // Calibration gate decode
@@ -71,8 +73,8 @@ module basrel_ctrl (
       ph1s          <= 1'b0;
       cal_mode      <= 1'b0;
       cal_code_held <= 4'd0;
-      cal_p         <= 3'b000;
-      cal_n         <= 3'b000;
+      level_p       <= 3'b000;
+      level_n       <= 3'b000;
       timeout       <= 1'b0;
       open_ph2      <= 1'b0;
       close_ph2     <= 1'b0;
@@ -86,13 +88,14 @@ module basrel_ctrl (
         ph1s          <= sample_input;
         cal_mode      <= cal;
         cal_code_held <= cal_code;
-        cal_p         <= cal ? gate_p : 3'b000;
-        cal_n         <= cal ? gate_n : 3'b000;
+        level_p       <= cal ? gate_p : 3'b000;
+        level_n       <= cal ? gate_n : 3'b000;
       end else if (tick == 4'd7) begin
-        ph1   <= 1'b0;
-        ph1s  <= 1'b0;
-        cal_p <= 3'b000;
-        cal_n <= 3'b000;
+        ph1     <= 1'b0;
+        ph1s    <= 1'b0;
+      end else if (tick == 4'd8) begin
+        level_p <= 3'b000;
+        level_n <= 3'b000;
       end
 
       // select timeout
@@ -112,6 +115,12 @@ module basrel_ctrl (
   // lead and make PH1H wait for the samplers to open.
   assign ph1e = ph1;
   assign ph1h = ph1;
+
+  // The calibration gates stay enabled until PH2 rises, so that their drivers,
+  // which also wait for PH1H, open them after the top plates. Closed with PH1,
+  // they kicked X through the wiring as the top plates opened.
+  assign cal_p = level_p & {3{!ph2}};
+  assign cal_n = level_n & {3{!ph2}};
 
   // ----------------------------------------------------------------------------
   // Falling-edge sequencer

@@ -102,7 +102,7 @@ def x_capacitance(corner, frequency=100e6):
     """Capacitance on X_p in an AC run with everything attached but Cs.
 
     The extracted rdac (merged fingers) with every tap and calibration gate
-    off, the bus gates open with the sub-ADC behind them, and the sampler off.
+    off, the sub-ADC with its hold switches open, and the sampler off.
     Cs is left out, because the model below carries it apart.
     """
     if not os.path.exists(EXTRACTED):
@@ -118,7 +118,7 @@ def x_capacitance(corner, frequency=100e6):
 .lib {MODELS}/models/cornerDIO.lib dio_tt
 .temp {temp}
 .include {EXTRACTED}
-.include {ROOT}/circuit/bus_switch.spice
+.include {ROOT}/circuit/hold_line.spice
 .include {ROOT}/circuit/comparator.spice
 .include {ROOT}/circuit/subadc.spice
 .include {ROOT}/circuit/bootstrap_switch.spice
@@ -131,7 +131,7 @@ vx     xp 0 dc 0.6 ac 1
 vxn    xn 0 0.6
 vin    in 0 0.6
 xdac   vrefp vrefn {taps} xp xn {off} vdd 0 rdac
-xadc   xp xn busp busn {taps} 0 0 {rails} vdd 0 subadc
+xadc   xp xn {taps} 0 0 {rails} vdd 0 subadc
 xsmp   in xp 0 vdd vdd 0 bootstrap_switch
 .control
 set num_threads=1
@@ -169,8 +169,9 @@ def main():
     print("ladder")
     for corner, sheet in SHEET.items():
         segment = segment_ohm(sheet)
+        current = 0.5 / (SEGMENTS * segment + 2 * REFERENCE_OHM)
         print(f"  {corner:4s}  segment {segment:6.2f} Ohm   mid-ladder Thevenin {thevenin(segment):6.1f} Ohm"
-              f"   current {0.5 / (SEGMENTS * segment + 2 * REFERENCE_OHM) * 1e6:5.0f} uA")
+              f"   current {current * 1e6:5.0f} uA   span {current * SEGMENTS * segment:.4f} V")
     area = SEGMENT_W_UM * SEGMENT_L_UM
     print(f"  segment {SEGMENT_W_UM:g} x {SEGMENT_L_UM:g} um = {area:.0f} um2,"
           f" sigma {MISMATCH_PCT_UM / np.sqrt(area):.3f} %")

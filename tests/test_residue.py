@@ -59,8 +59,8 @@ def test_every_segment_of_the_measured_span_holds_two_inputs():
         residue.figures(records)
 
 
-def test_run_skips_eight_warmup_conversions(monkeypatch):
-    warm = [dict(cal=0, level=0, code=8, input=0.0, span=SPAN, residue=0.0)] * 8
+def test_run_skips_the_warmup_conversions(monkeypatch):
+    warm = [dict(cal=0, level=0, code=8, input=0.0, span=SPAN, residue=0.0)] * stage.WARMUP
     monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip: (warm + residue_run())[skip:])
     assert residue.measure({}, 1.2)["span_mv"] == pytest.approx(455)
 

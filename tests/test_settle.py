@@ -133,13 +133,13 @@ def test_a_missing_strobe_decision_or_vector_fails():
 # ------------------------------------------------------------------------------
 
 def all_cases(errors):
-    codes = [1, 0, 8, 7, 15, 14] + [code for _, code, _ in settle.FORCED]
+    codes = [1, 0, 8, 7, 15, 14] + [code for _, code, _ in settle.FORCED] + [code for code, _ in settle.IN_RANGE]
     return [case(code, error, -error / 3) for code, error in zip(codes, errors)]
 
 
 def test_worst_case_in_either_order():
     for worst, other in ((2, 8), (8, 2)):
-        errors = [0.1e-3] * 10
+        errors = [0.1e-3] * 14
         errors[worst] = -0.8e-3
         errors[other] = 0.3e-3
         data, records = settle_run(all_cases(errors))
@@ -147,13 +147,13 @@ def test_worst_case_in_either_order():
 
 
 def test_run_skips_two_warmup_conversions(monkeypatch):
-    data, records = settle_run(all_cases([0.1e-3] * 9 + [0.2e-3]))
+    data, records = settle_run(all_cases([0.1e-3] * 13 + [0.2e-3]))
     monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip: records if skip == 2 else records[skip - 2:])
     assert settle.measure(data, VDD, 20)["x_error_mv"] == pytest.approx(0.2, rel=1e-3)
 
 
 def test_every_case_must_be_there_with_its_forced_code():
-    data, records = settle_run(all_cases([0.1e-3] * 10))
+    data, records = settle_run(all_cases([0.1e-3] * 14))
     assert settle.figures(data, VDD, records, 20)["x_error_mv"] == pytest.approx(0.1, rel=1e-3)
     for wrong in (records[:-1], records + records[-1:]):
         with pytest.raises(stage.MeasureError):
@@ -179,10 +179,10 @@ def steps(forced, span):
 
 def test_cases_step_x_by_56_mv_on_both_sides():
     found = settle.cases()
-    assert len(found) == 10
+    assert len(found) == 14
     assert [case["vd_span"] * 8 + 8 for case in found[:6]] == [1, 1, 8, 8, 15, 15]
     assert [case["vd"] for case in found[:6]] == [1e-3, -1e-3] * 3
-    forced = found[6:]
+    forced = found[6:10]
     assert all(case["cal"] == 1 for case in forced)
     assert steps(forced[0], 0.5) == pytest.approx((0.0625, -0.0625))
     assert steps(forced[1], 0.5) == pytest.approx((-0.125, 0.0625))
@@ -190,3 +190,27 @@ def test_cases_step_x_by_56_mv_on_both_sides():
     for span in np.linspace(0.44, 0.5, 7):
         chosen = forced if span >= 0.45 else forced[2:]
         assert min(abs(step) for case in chosen for step in steps(case, span)) >= 0.056
+
+
+def test_in_range_cases_leave_the_residue_at_450_mv():
+    found = settle.cases()[10:]
+    assert [case["code"] for case in found] == [7, 8, 0, 15]
+    for span in (0.44, 0.455, 0.5):
+        for case in found:
+            vin = case["vd"] + case["vd_span"] * span
+            dac = (2 * case["code"] - 15) / 16 * span
+            assert abs(8 * (vin - dac)) == pytest.approx(0.45)
+            assert case["level"] == 7 and case["cal"] == 1
+
+
+def test_ringing_after_the_6_ns_counts():
+    data, records = settle_run([case(9, 0.05e-3, -0.05e-3), case(6, 0.05e-3, -0.05e-3)])
+    time = data["time"]
+    # X_n of the second case swings 0.3 mV below its tap 2 ns after the 6 ns point
+    start = records[1]["start"]
+    ring = 0.3e-3 * np.exp(-((time - (start + 12e-9)) / 0.3e-9) ** 2)
+    data["v(xdut.xana.xn)"] = data["v(xdut.xana.xn)"] - ring
+    found = settle.errors(data, VDD, records, 20)
+    assert found[0] == pytest.approx([0.05e-3, -0.05e-3], rel=1e-2)
+    # the ring adds to what is left of the decay there
+    assert -0.32e-3 < found[1][1] < -0.30e-3

@@ -46,17 +46,18 @@ def test_figures_take_the_worst_of_each_in_either_order():
     rows = [(0.1, 9, 0.12), (-0.4, 2, -0.31)]
     for order in (slice(None), slice(None, None, -1)):
         result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12])[order],
-                              np.array([2e-3, -5e-3])[order])
+                              np.array([2e-3, -5e-3])[order], np.array([120e-12, 30e-12])[order])
         assert result["code_distance_mv"] == pytest.approx(87.1875)
         assert result["residue_peak_mv"] == pytest.approx(310)
         assert result["aperture_ps"] == pytest.approx(50)
-        assert result["bus_lag_mv"] == pytest.approx(5)
+        assert result["held_lag_mv"] == pytest.approx(5)
+        assert result["phase_gap_ps"] == pytest.approx(30)
 
 
 def test_figures_use_each_conversions_span():
     records = records_of([(0.1, 9, 0.0)])
     records[0]["span"] = 0.5
-    assert sine.figures(records, np.zeros(1), np.zeros(1))["code_distance_mv"] == pytest.approx(6.25)
+    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros(1))["code_distance_mv"] == pytest.approx(6.25)
 
 
 # ------------------------------------------------------------------------------
@@ -89,45 +90,91 @@ def test_aperture_without_a_sampler_edge_fails():
 # Bus lag
 # ------------------------------------------------------------------------------
 
-def bus_run(joined_at=(24e-9, 24e-9)):
-    """Two conversions; X and the bus ramp at their own rates, PH1E falls at 22 ns."""
+def held_run(joined_at=(24e-9, 24e-9)):
+    """Two conversions; X and its held copy ramp at their own rates, PH1E falls at 22 ns."""
     time = np.arange(0, 2 * PERIOD, 5e-12)
     sampled = [PERIOD * n + 22e-9 for n in range(2)]
     joined = [PERIOD * n + offset for n, offset in enumerate(joined_at)]
     x = 0.05 + 2e6 * time
-    bus = -0.02 + 5e6 * time
+    held = -0.02 + 5e6 * time
     data = {"time": time,
             "v(xdut.xana.ph1h)": pwl(time, falls(joined)),
             "v(xdut.xana.xp)": 0.6 + x / 2, "v(xdut.xana.xn)": 0.6 - x / 2,
-            "v(xdut.xana.busp)": 0.6 + bus / 2, "v(xdut.xana.busn)": 0.6 - bus / 2}
+            sine.HELD_P: 0.6 + held / 2, sine.HELD_N: 0.6 - held / 2}
     records = [dict(start=edge + EDGE / 2, end=edge + 27e-9) for edge in sampled]
     expected = [(-0.02 + 5e6 * (at + EDGE / 2)) - (0.05 + 2e6 * (edge + EDGE / 2))
                 for at, edge in zip(joined, sampled)]
     return data, records, expected
 
 
-def test_bus_lag_compares_bus_at_ph1h_with_x_at_ph1e():
-    data, records, expected = bus_run()
-    assert sine.bus_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
-    data, records, expected = bus_run(joined_at=(23e-9, 25e-9))
-    assert sine.bus_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
+def test_held_lag_compares_the_copy_at_ph1h_with_x_at_ph1e():
+    data, records, expected = held_run()
+    assert sine.held_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
+    data, records, expected = held_run(joined_at=(23e-9, 25e-9))
+    assert sine.held_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
 
 
-def test_bus_lag_needs_one_ph1h_fall_a_conversion():
-    data, records, _ = bus_run()
+def test_held_lag_needs_one_ph1h_fall_a_conversion():
+    data, records, _ = held_run()
     with pytest.raises(stage.MeasureError):
-        sine.bus_lags(dict(data, **{"v(xdut.xana.ph1h)": np.zeros(data["time"].size)}), VDD, records)
+        sine.held_lags(dict(data, **{"v(xdut.xana.ph1h)": np.zeros(data["time"].size)}), VDD, records)
     twice = np.maximum(data["v(xdut.xana.ph1h)"], pwl(data["time"], falls([30e-9], rise_at=28e-9)))
     with pytest.raises(stage.MeasureError):
-        sine.bus_lags(dict(data, **{"v(xdut.xana.ph1h)": twice}), VDD, records)
-    del data["v(xdut.xana.busn)"]
+        sine.held_lags(dict(data, **{"v(xdut.xana.ph1h)": twice}), VDD, records)
+    del data[sine.HELD_N]
     with pytest.raises(raw.RawError):
-        sine.bus_lags(data, VDD, records)
+        sine.held_lags(data, VDD, records)
 
 
 def test_sine_run_must_hold_its_conversions(monkeypatch):
     for count in (sine.CONVERSIONS - 1, sine.CONVERSIONS + 1):
-        # eight warm-up conversions are skipped, as in every stage bench
-        monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip: [{}] * (count if skip == 8 else 100))
+        # the warm-up conversions are skipped, as in every stage bench
+        monkeypatch.setattr(stage, "conversions",
+                            lambda data, vdd, skip: [{}] * (count if skip == stage.WARMUP else 100))
         with pytest.raises(stage.MeasureError):
             sine.measure({}, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Phase order
+# ------------------------------------------------------------------------------
+
+def phase_run(offsets):
+    """One conversion a row of (PH1S, PH1H, STROBE) offsets from PH1E_B's rise at 22 ns."""
+    time = np.arange(0, len(offsets) * PERIOD, 5e-12)
+    top, sampler, hold, strobe = [], [], [], []
+    for n, (to_sampler, to_hold, to_strobe) in enumerate(offsets):
+        base = PERIOD * n + 22e-9
+        top.append((PERIOD * n + 1e-9, base))
+        sampler.append((PERIOD * n + 1.2e-9, base + to_sampler))
+        hold.append(base + to_hold)
+        strobe.append((base + to_strobe, PERIOD * n + 49e-9))
+    data = {"time": time, "v(xdut.xana.ph1e_b)": pwl(time, lows(top)),
+            "v(xdut.xana.ph1s_b)": pwl(time, lows(sampler)),
+            "v(xdut.xana.ph1h)": pwl(time, falls(hold)),
+            "v(xdut.xana.strobe)": VDD - pwl(time, lows(strobe))}
+    records = [dict(start=PERIOD * n + 22e-9, end=PERIOD * n + 47e-9) for n in range(len(offsets))]
+    return data, records
+
+
+def test_phase_gap_is_the_smallest_step_of_each_conversion():
+    data, records = phase_run([(40e-12, 300e-12, 1.3e-9), (60e-12, 90e-12, 1.2e-9)])
+    assert sine.phase_gaps(data, VDD, records) == pytest.approx([40e-12, 30e-12], abs=1e-13)
+
+
+def test_phase_gap_is_negative_out_of_order():
+    # the hold switches open before the samplers
+    data, records = phase_run([(200e-12, 150e-12, 1.3e-9)])
+    assert sine.phase_gaps(data, VDD, records) == pytest.approx([-50e-12], abs=1e-13)
+    # the strobe comes before the hold switches open
+    data, records = phase_run([(40e-12, 300e-12, 250e-12)])
+    assert sine.phase_gaps(data, VDD, records) == pytest.approx([-50e-12], abs=1e-13)
+
+
+def test_phase_gap_needs_every_edge():
+    data, records = phase_run([(40e-12, 300e-12, 1.3e-9)])
+    with pytest.raises(stage.MeasureError):
+        sine.phase_gaps(dict(data, **{"v(xdut.xana.strobe)": np.zeros(data["time"].size)}), VDD, records)
+    del data["v(xdut.xana.ph1h)"]
+    with pytest.raises(raw.RawError):
+        sine.phase_gaps(data, VDD, records)

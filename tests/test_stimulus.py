@@ -41,7 +41,7 @@ def test_residue_inputs_sit_at_a_quarter_and_three_quarters_of_each_segment():
 
 def test_residue_sources_are_written_in_span():
     lines = stimulus.stepped_sources(stimulus.residue_schedule())
-    assert ".param span = 0.5" in lines
+    assert ".param span = {ladder_span}" in lines
     for span in (0.44, 0.5):
         plus = source_levels(lines, "vinp", span)
         minus = source_levels(lines, "vinn", span)
@@ -55,13 +55,14 @@ def test_settle_schedule_warms_up_twice_then_runs_every_case():
     rows = stimulus.settle_schedule()
     assert rows[:2] == [dict(vd=0.0)] * 2 and settle.WARMUP == 2
     assert rows[2:] == settle.cases()
-    assert rows[-2:] == [dict(vd=-0.26, vd_span=0.0, cal=1, level=7, code=0),
-                         dict(vd=0.26, vd_span=0.0, cal=1, level=7, code=15)]
+    assert rows[10:12] == [dict(vd=-0.26, vd_span=0.0, cal=1, level=7, code=0),
+                           dict(vd=0.26, vd_span=0.0, cal=1, level=7, code=15)]
     lines = stimulus.stepped_sources(rows)
     # CAL_LEVEL 7 from conversion 10, set at tick 14 of conversion 9
     level = lines[lines.index("vcal_level2 cal_level2_src 0 pwl("):]
     assert level[1:4] == ["+ 0 0", "+ {tzero+9*tconv+14*tclk} 0", "+ {tzero+9*tconv+14*tclk+40p} {vdd}"]
-    assert source_levels(lines, "vinp", 0.5)[-1] == pytest.approx(0.73)
+    # the last case: code 15 with a residue of -0.45 V, X_p at 15/32 span - 28.125 mV
+    assert source_levels(lines, "vinp", 0.5)[-1] == pytest.approx(0.6 + 0.5 * 15 / 32 - 0.028125)
 
 
 def test_startup_holds_its_input():

@@ -297,7 +297,7 @@ module basrel_ctrl_tb;
       expect_ph2    = (h >= 15 && h <= 30);
       expect_strobe = (h >= 15);
       expect_boost  = expect_ph2 && ($time >= expected_enable);
-      expect_gates  = (cal_mode && expect_ph1) ? gates_for(level) : 6'b0;
+      expect_gates  = (cal_mode && h <= 14) ? gates_for(level) : 6'b0;
 
       check(ph1 === expect_ph1,  $sformatf("ph1 %b at half tick %0d", ph1, h));
       check(ph1e === expect_ph1, $sformatf("ph1e %b at half tick %0d", ph1e, h));
