@@ -1,141 +1,375 @@
 # ==============================================================================
-# comparator.py  Comparator thresholds by bisection in the stage
+# comparator.py  Comparator thresholds from decision times, one run
 # ==============================================================================
-"""Threshold error of each of the 15 comparators, offset plus kickback.
-
-All 15 thresholds are searched together. Each of STEPS runs of ngspice holds
-some warm-up cycles and then 15 short cycles, one a comparator: PH1 samples the
-input onto X through the bootstrapped switches with Cs and the top plates
-reset, PH1E and PH1 fall, and PH2 and STROBE rise with the OTA in its amplify
-configuration, so X floats while all 15 comparators fire, as in a conversion.
-Comparator k's output is read one tick after the strobe and its input bracket
-halved; a bracket left at its edge is widened and searched again, in runs that
-probe only the widened comparators (every comparator still fires in every
-cycle). The threshold error is the final input minus the tap difference of
-that comparator, both measured in its own last probe cycle.
-"""
-
-
+import argparse
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 
-from measure import raw, stage, waveform
+from measure import stage, waveform
 
-# Four halvings of a 24 mV bracket leave 1.5 mV. The mismatch sigma of one
-# threshold is about 5 mV, so about one comparator in 40 lies outside the
-# bracket and is widened. The rows are 20 mV and 25 mV.
-STEPS = 4
-HALF_RANGE = 0.012
-EXTENSIONS = 2
 COMPARATORS = 15
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# cycle in ticks of 1 / (16 fs)
+# cycle in ticks of 1 / (16 fs): PH1, then STROBE half a tick after PH1 falls,
+# as the controller drives them, held up to the controller's timeout
+START_TICKS = 0.5
 SAMPLE_TICKS = 1.5
 GAP_TICKS = 0.5
-STROBE_TICKS = 1.0
-RESET_TICKS = 0.5
-CYCLE_TICKS = SAMPLE_TICKS + GAP_TICKS + STROBE_TICKS + RESET_TICKS
-START_TICKS = 2.0
-# The CMFB settles from the operating point over the first cycles of the first
-# run, at zero input. Later runs start its control node at the level that run
-# settled to, and need one cycle.
-WARMUP_CYCLES = 6
-LATER_WARMUP_CYCLES = 1
-CONTROL_NODE = "xamp.ctrl"
+DECIDE_TICKS = 1.5
+CYCLE_TICKS = SAMPLE_TICKS + GAP_TICKS + DECIDE_TICKS
 EDGE = 60e-12
+QUIET_LEAD = 0.1e-9
+
+# search, in volts of differential input and in counts
+RESOLUTION = 1e-3
+WIDEST = 0.95e-3
+MARGIN = 0.15e-3
+CONFIRM_STEP = 0.8e-3
+FIRST_STEP = 4e-3
+LAW_SPAN = 30e-3
+REACH = 0.15
+MAX_PROBES = 16
+MAX_CYCLES = 100
+MAX_UNDECIDED = 3
+# The common-mode loop settles from the operating point over the first cycles;
+# without the OTA one cycle is enough.
+WARMUP_CYCLES = 6
+
+# Thresholds at tt agree within 1 mV with those at reltol 1e-4, for a third of
+# the timepoints.
+SIMULATION_OPTIONS = "method=gear reltol=2e-3 rshunt=1e10"
+PROMPT = re.compile(r"^ngspice \d+ ->")
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|error:|timestep too small|aborted|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters")
+
+
+class MeasureError(stage.MeasureError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decisions
+# ------------------------------------------------------------------------------
+
+def decision(time, strobe, positive, negative, vdd):
+    """Sign and delay of one comparator in one cycle, read from its two rails.
+
+    The cycle ends at the controller's timeout. The delay runs from STROBE
+    crossing VDD/2 to the last rise of the rail that is high at the end. Both
+    rails low, or both high, at the end is undecided: sign 0 and no delay.
+    """
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (strobe, positive, negative)]
+    if time.ndim != 1 or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the cycle's time axis is not increasing")
+    if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in waves):
+        raise MeasureError("a rail or STROBE does not match the cycle's time axis")
+    strobe, positive, negative = waves
+    rises = waveform.crossings(time, strobe, vdd / 2, "rise")
+    if rises.size != 1:
+        raise MeasureError(f"STROBE rises {rises.size} times in one cycle")
+    high_positive = positive[-1] > vdd / 2
+    if high_positive == (negative[-1] > vdd / 2):
+        return 0, float("nan")
+    rail = positive if high_positive else negative
+    edges = waveform.crossings(time, rail, vdd / 2, "rise")
+    edges = edges[edges > rises[0]]
+    if edges.size == 0:
+        raise MeasureError("a rail is high at the timeout without rising after STROBE")
+    return (1 if high_positive else -1), float(edges[-1] - rises[0])
+
+
+def tap_differences(taps):
+    """Ideal threshold of each comparator from taps 0 (VREFN) to 16 (VREFP)."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (COMPARATORS + 2,):
+        raise MeasureError(f"{taps.size} tap voltages, not {COMPARATORS + 2}")
+    k = np.arange(1, COMPARATORS + 1)
+    return taps[k] - taps[COMPARATORS + 1 - k]
+
+
+# ------------------------------------------------------------------------------
+# Decision time law
+# ------------------------------------------------------------------------------
+
+def law(inputs, threshold, t0, tau):
+    """Decision delay t0 - tau ln|v - threshold|, with v in volts."""
+    return t0 - tau * np.log(np.abs(np.asarray(inputs, dtype=float) - threshold))
+
+
+def fit_law(inputs, delays, low, high):
+    """Threshold, t0 and tau of the law that fits the delays best, low < threshold < high.
+
+    None where fewer than three distinct inputs are given or no positive tau fits.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if np.unique(inputs).size < 3 or inputs.size != delays.size or not low < high:
+        return None
+
+    def solve(thresholds):
+        distance = -np.log(np.abs(inputs[None, :] - thresholds[:, None]))
+        centred = distance - distance.mean(axis=1, keepdims=True)
+        tau = (centred @ (delays - delays.mean())) / np.sum(centred ** 2, axis=1)
+        t0 = delays.mean() - tau * distance.mean(axis=1)
+        residual = np.sum((law(inputs[None, :], thresholds[:, None], t0[:, None], tau[:, None]) - delays) ** 2, axis=1)
+        return residual, t0, tau
+
+    # three ever finer grids, each a hundredth of the span of the one before
+    span = high - low
+    candidates = np.linspace(low, high, 402)[1:-1]
+    for _ in range(3):
+        candidates = candidates[np.min(np.abs(candidates[:, None] - inputs[None, :]), axis=1) > 1e-9]
+        residual, t0, tau = solve(candidates)
+        best = int(np.argmin(residual))
+        threshold, span = candidates[best], span / 100
+        candidates = np.linspace(max(low, threshold - span), min(high, threshold + span), 202)[1:-1]
+    if not tau[best] > 0:
+        return None
+    return float(threshold), float(t0[best]), float(tau[best])
+
+
+def secant(inputs, signs, delays, tau):
+    """Threshold through two decided probes, where s exp(-t / tau) is linear in the input."""
+    inputs = np.asarray(inputs, dtype=float)
+    distance = np.asarray(signs) * np.exp(-(np.asarray(delays) - np.min(delays)) / tau)
+    if inputs.size != 2 or distance[0] == distance[1]:
+        return None
+    return float(inputs[0] - distance[0] * (inputs[1] - inputs[0]) / (distance[1] - distance[0]))
 
 
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
-class Bisection:
-    """Brackets of the 15 differential thresholds, halved together each step.
+class Threshold:
+    """Probes of one comparator, and the next input that would confirm its threshold.
 
-    A threshold beyond its starting bracket leaves that bracket pinned to an
-    outer edge; widen() then extends such a bracket outwards by twice the
-    range, keeping the last step next to the edge, so that a large error is
-    measured rather than clipped.
+    centre is the comparator's tap difference, and start the first input aimed
+    at it (the centre unless given). Every cycle adds its input with the sign
+    and delay of this comparator's decision.
     """
 
-    def __init__(self, centres, half_range=HALF_RANGE):
-        centres = np.asarray(centres, dtype=float)
-        self.half_range = half_range
-        self.low = centres - half_range
-        self.high = centres + half_range
-        self.edge_low = self.low.copy()
-        self.edge_high = self.high.copy()
-        self.open_low = np.ones(centres.size, dtype=bool)
-        self.open_high = np.ones(centres.size, dtype=bool)
+    def __init__(self, index, centre, start=None):
+        self.index = index
+        self.centre = float(centre)
+        self.start = self.centre if start is None else float(start)
+        self.inputs = []
+        self.signs = []
+        self.delays = []
+        self.cycles = []
+        self.targets = []
+        self.expected = []
 
-    def inputs(self):
-        return (self.low + self.high) / 2
+    def add(self, value, sign, delay, cycle):
+        self.inputs.append(float(value))
+        self.signs.append(int(sign))
+        self.delays.append(float(delay))
+        self.cycles.append(cycle)
 
-    def update(self, fired, indices=None):
-        """fired[i] is true where comparator indices[i] + 1 fired at inputs().
+    def bracket(self, count=None):
+        """Highest input decided low and lowest input decided high, infinite where there is none.
 
-        Without indices, fired holds all 15 comparators in order.
+        count takes only the first probes.
         """
-        fired = np.asarray(fired, dtype=bool)
-        indices = np.arange(self.low.size) if indices is None else np.asarray(indices, dtype=int)
-        middle = self.inputs()[indices]
-        self.high[indices] = np.where(fired, middle, self.high[indices])
-        self.low[indices] = np.where(fired, self.low[indices], middle)
+        inputs = np.array(self.inputs[:count])
+        signs = np.array(self.signs[:count], dtype=int)
+        low = inputs[signs < 0].max() if np.any(signs < 0) else -np.inf
+        high = inputs[signs > 0].min() if np.any(signs > 0) else np.inf
+        if low >= high:
+            raise MeasureError(f"comparator {self.index} decided low at {low * 1e3:.3f} mV and high at "
+                               f"{high * 1e3:.3f} mV, so its decisions are not monotonic in the input")
+        return low, high
 
-    def pinned_low(self):
-        return self.open_low & (self.low == self.edge_low)
+    def confirmed(self):
+        low, high = self.bracket()
+        return high - low <= RESOLUTION
 
-    def pinned_high(self):
-        return self.open_high & (self.high == self.edge_high)
+    def threshold(self):
+        """Middle of the confirmed bracket, and the cycles of its two probes."""
+        low, high = self.bracket()
+        if not high - low <= RESOLUTION:
+            raise MeasureError(f"comparator {self.index} is not confirmed: {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+        return (low + high) / 2, [self.cycles[self.inputs.index(low)], self.cycles[self.inputs.index(high)]]
 
-    def pinned(self):
-        return self.pinned_low() | self.pinned_high()
+    def law_fit(self):
+        """Threshold, t0 and tau of the law through the decided probes near a two-sided bracket."""
+        low, high = self.bracket()
+        inputs = np.array(self.inputs)
+        chosen = (np.array(self.signs) != 0) & (inputs > low - LAW_SPAN) & (inputs < high + LAW_SPAN)
+        return fit_law(inputs[chosen], np.array(self.delays)[chosen], low, high)
 
-    def widen(self):
-        below = self.pinned_low()
-        above = self.pinned_high()
-        span = 2 * self.half_range
-        self.edge_low = np.where(below, self.edge_low - span, self.edge_low)
-        self.edge_high = np.where(above, self.edge_high + span, self.edge_high)
-        self.low = np.where(below, self.edge_low, self.low)
-        self.high = np.where(above, self.edge_high, self.high)
-        self.open_low = np.where(above, False, self.open_low)
-        self.open_high = np.where(below, False, self.open_high)
-        return below | above
+    def missed(self):
+        """Side on which the last probes aimed here missed their guess, and how many did in a row.
 
-    def estimates(self):
-        return (self.low + self.high) / 2
+        (1, 2) says that the last two probes decided low where high was
+        expected, so the threshold lies above the guesses.
+        """
+        side, count = 0, 0
+        for index, expected in reversed(list(zip(self.targets, self.expected))):
+            if index >= len(self.signs) or expected == 0 or self.signs[index] != -expected:
+                break
+            if count and expected != side:
+                break
+            side, count = expected, count + 1
+        return side, count
 
-    def width(self):
-        return float(np.max(self.high - self.low))
+    def slow(self):
+        """True where the last two probes aimed here left more than half of a wide bracket."""
+        low, high = self.bracket()
+        if len(self.targets) < 3 or high - low <= 4 * WIDEST:
+            return False
+        before = self.targets[-2]
+        before_low, before_high = self.bracket(before)
+        return high - low > (before_high - before_low) / 2
+
+    def estimate(self, prior):
+        """Best guess of the threshold from the law, or None; prior is (t0, tau) of a comparator like it.
+
+        The guess rests on the probe that took longest to decide, which is the
+        nearest, and on the next nearest within about ten times its distance,
+        preferably across the threshold. Probes further out are left alone,
+        because the law bends there.
+        """
+        aimed = [index for index in self.targets if index < len(self.inputs)]
+        if prior is None or not aimed:
+            return None
+        t0, tau = prior
+        low, high = self.bracket()
+        inputs = np.array(self.inputs)
+        signs = np.array(self.signs)
+        delays = np.array(self.delays)
+        decided = np.flatnonzero((signs != 0) & (np.abs(inputs - inputs[aimed[-1]]) < LAW_SPAN))
+        if decided.size == 0:
+            return None
+        decided = decided[np.argsort(-delays[decided])]
+        first = decided[0]
+        usable = [index for index in decided[1:] if delays[first] - delays[index] < tau * np.log(10)]
+        across = [index for index in usable if signs[index] != signs[first]]
+        if usable:
+            pair = [first, (across or usable)[0]]
+            guess = secant(inputs[pair], signs[pair], delays[pair], tau)
+        else:
+            guess = float(inputs[first] - signs[first] * np.exp((t0 - delays[first]) / tau))
+        if guess is None:
+            return None
+        return float(np.clip(guess, max(low, self.centre - REACH), min(high, self.centre + REACH)))
+
+    def next_input(self, prior):
+        """The next input to probe, placed to close the bracket within RESOLUTION."""
+        if len(self.targets) >= MAX_PROBES:
+            raise MeasureError(f"comparator {self.index} is not confirmed after {MAX_PROBES} probes aimed at it")
+        value, expected = self._place(prior)
+        self.targets.append(len(self.inputs))
+        self.expected.append(expected)
+        return value
+
+    def _place(self, prior):
+        """Next input and the decision expected there (0 where there is no guess)."""
+        signs = np.array(self.signs, dtype=int)
+        if not self.targets:
+            return self.start, 0
+        if not np.any(signs != 0):
+            if signs.size >= MAX_UNDECIDED:
+                raise MeasureError(f"comparator {self.index} never decided in {signs.size} cycles")
+            return self.inputs[-1] + (CONFIRM_STEP if len(self.targets) % 2 else -CONFIRM_STEP), 0
+        low, high = self.bracket()
+
+        # An undecided probe lies within a few microvolts of the threshold, and
+        # probing it again would hang the same way, so confirm it from either side.
+        hung = [value for value, sign in zip(self.inputs, self.signs) if sign == 0 and low < value < high]
+        if hung and hung[-1] - CONFIRM_STEP / 2 > low:
+            return hung[-1] - CONFIRM_STEP / 2, -1
+        if hung and hung[-1] + CONFIRM_STEP / 2 < high:
+            return hung[-1] + CONFIRM_STEP / 2, 1
+
+        # Guesses that keep missing on one side are pushed that way, twice as
+        # far after each further miss, so that a biased law cannot creep.
+        guess = self.estimate(prior)
+        side, misses = self.missed()
+        push = side * CONFIRM_STEP / 2 * 2.0 ** (misses - 1) if misses else 0.0
+
+        # both sides known: confirm from an edge within reach, else close in
+        if np.isfinite(low) and np.isfinite(high):
+            guess = (low + high) / 2 if guess is None else guess + push
+            guess = float(np.clip(guess, low + RESOLUTION / 8, high - RESOLUTION / 8))
+            if guess - low <= WIDEST - MARGIN:
+                return low + WIDEST, 1
+            if high - guess <= WIDEST - MARGIN:
+                return high - WIDEST, -1
+            if self.slow():
+                guess = (low + high) / 2
+            if high - guess >= guess - low:
+                return guess - CONFIRM_STEP / 2, -1
+            return guess + CONFIRM_STEP / 2, 1
+
+        # one side only: step outwards, growing, up to REACH from the taps
+        direction = 1 if np.isfinite(low) else -1
+        edge = low if direction > 0 else high
+        if direction * (edge - self.centre) >= REACH:
+            raise MeasureError(f"comparator {self.index} decides the same way at every input within "
+                               f"{REACH * 1e3:.0f} mV of its taps")
+        if guess is None:
+            step = FIRST_STEP * 4.0 ** max(misses - 1, 0)
+        else:
+            beyond = direction * (guess + push - edge)
+            step = WIDEST if beyond <= WIDEST - MARGIN else min(beyond + CONFIRM_STEP / 2, LAW_SPAN * 2.0 ** misses)
+        return float(np.clip(edge + direction * step, self.centre - REACH, self.centre + REACH)), direction
 
 
-def search_all(search, probe):
-    """Halve every bracket STEPS times, then widen the pinned ones and search them alone.
+def prior_for(searches, k):
+    """t0 and tau of the law for comparator k from the confirmed comparators, or None.
 
-    probe(indices) returns, for each comparator index, whether it fired at
-    search.inputs()[indices].
+    tau is the median over all of them, since every comparator has the same
+    latch. The delay at 1 mV is taken from the comparator most like k: its
+    mirror (same size, same kickback), then a neighbour, then the median.
     """
-    everyone = np.arange(search.low.size)
-    for _ in range(STEPS):
-        search.update(probe(everyone), everyone)
-    for _ in range(EXTENSIONS):
-        if not search.pinned().any():
-            break
-        widened = np.flatnonzero(search.widen())
-        for _ in range(STEPS):
-            search.update(probe(widened), widened)
+    fits = {search.index: search.law_fit() for search in searches if search.confirmed()}
+    fits = {index: fit for index, fit in fits.items() if fit is not None}
+    if not fits:
+        return None
+    tau = float(np.median([fit[2] for fit in fits.values()]))
+    at_millivolt = {index: fit[1] - fit[2] * np.log(1e-3) for index, fit in fits.items()}
+    like = [index for index in (COMPARATORS + 1 - k, k - 1, k + 1) if index != k and index in fits]
+    delay = at_millivolt[like[0]] if like else float(np.median(list(at_millivolt.values())))
+    return float(delay + tau * np.log(1e-3)), tau
 
 
-def threshold_errors(estimates, tap_differences):
-    return np.asarray(estimates) - np.asarray(tap_differences)
+def expected_error(searches, k):
+    """Error of comparator k expected from the comparators already confirmed.
+
+    Kickback from the comparators that have decided moves the thresholds
+    outwards, about equally at both ends of the ladder, so the mirror
+    comparator is taken where it is confirmed and the previous neighbour
+    otherwise.
+    """
+    mirror = searches[COMPARATORS - k]
+    if mirror.index != k and mirror.confirmed():
+        return -(mirror.threshold()[0] - mirror.centre)
+    for neighbour in (k - 1, k + 1):
+        if 1 <= neighbour <= COMPARATORS and searches[neighbour - 1].confirmed():
+            return searches[neighbour - 1].threshold()[0] - searches[neighbour - 1].centre
+    return 0.0
+
+
+def threshold_errors(thresholds, differences):
+    thresholds = np.asarray(thresholds, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if thresholds.shape != (COMPARATORS,) or differences.shape != (COMPARATORS,):
+        raise MeasureError(f"{thresholds.size} thresholds and {differences.size} tap differences, not {COMPARATORS}")
+    if not np.all(np.isfinite(thresholds)) or not np.all(np.isfinite(differences)):
+        raise MeasureError("a threshold or a tap difference is missing")
+    return thresholds - differences
 
 
 def worst_mv(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (COMPARATORS,) or not np.all(np.isfinite(errors)):
+        raise MeasureError("the worst error needs every comparator's error")
     return float(np.max(np.abs(errors))) * 1e3
 
 
@@ -143,213 +377,300 @@ def worst_mv(errors):
 # Deck
 # ------------------------------------------------------------------------------
 
-def timing(fs_msps, warmup=WARMUP_CYCLES, probes=COMPARATORS):
-    """Warm-up cycles, then one cycle a probed comparator."""
+def timing(fs_msps):
+    """Tick, start of the first cycle and cycle length, in seconds."""
     tick = 1 / (16 * fs_msps * 1e6)
-    cycles = []
-    for index in range(warmup + probes):
-        start = (START_TICKS + index * CYCLE_TICKS) * tick
-        sample_end = start + SAMPLE_TICKS * tick
-        strobe = sample_end + GAP_TICKS * tick
-        read = strobe + STROBE_TICKS * tick
-        cycles.append(dict(start=start, sample_end=sample_end, strobe=strobe, read=read,
-                           end=read + RESET_TICKS * tick))
-    return tick, cycles
+    return tick, START_TICKS * tick, CYCLE_TICKS * tick
 
 
-def schedule(fs_msps, control, probes):
-    """Warm-up cycle count, cycles and stop time of one run.
+def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_input, amplifier=True, selects=False):
+    """The stage around the comparators up to their decision, with a DC input set each cycle.
 
-    The first run (control None) warms the CMFB up from the operating point.
+    The OTA, with its common-mode loop and bias, loads the top plates while X
+    is sampled, which moves the thresholds by up to 3 mV, so it stays in;
+    amplifier=False leaves only the MDAC capacitors and switches. selects adds
+    the select bank with every select low, which moves no threshold by more
+    than 1 mV. Both come after every other cell, so that the others draw the
+    same mismatch.
     """
-    warmup = WARMUP_CYCLES if control is None else LATER_WARMUP_CYCLES
-    tick, cycles = timing(fs_msps, warmup, probes)
-    return warmup, cycles, cycles[-1]["end"] + tick
-
-
-def pulse_train(windows, vdd):
-    """PWL text of a logic signal high inside each (rise, fall) window."""
-    points = ["0 0"]
-    for rise, fall in windows:
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def stepped(values, cycles, offset):
-    """PWL text of an input that takes value k during cycle k.
-
-    It changes as cycle k starts, with PH1's rise, so the change adds no
-    breakpoint of its own and settles through the sampler.
-    """
-    points = [f"0 {offset + values[0]:.6f}"]
-    for index in range(1, len(values)):
-        change = cycles[index]["start"]
-        points += [f"{change:.6e} {offset + values[index - 1]:.6f}",
-                   f"{change + EDGE:.6e} {offset + values[index]:.6f}"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def deck(inputs, vdd, fs_msps, raw_name, control=None, method="trap"):
-    """One run: warm-up cycles at zero input, then one cycle a value of inputs."""
-    warmup, cycles, stop = schedule(fs_msps, control, len(inputs))
-    inputs = np.concatenate([np.zeros(warmup), inputs])
-    start = "" if control is None else f".ic v({CONTROL_NODE})={control:.6f}"
-    sample = [(c["start"], c["sample_end"]) for c in cycles]
-    amplify = [(c["strobe"], c["end"]) for c in cycles]
+    tick, start, cycle = timing(fs_msps)
+    strobe_at = start + (SAMPLE_TICKS + GAP_TICKS) * tick
     taps = " ".join(f"t{k}" for k in range(1, 16))
-    p = " ".join(f"p{k}" for k in range(1, 16))
-    n = " ".join(f"n{k}" for k in range(1, 16))
-    off = " ".join(["0"] * 16)
-    off_b = " ".join(["vdd"] * 16)
-    probes = " ".join(f"v(t{k})" for k in range(1, 16))
-    rails = " ".join(f"v(p{k}) v(n{k})" for k in range(1, 16))
-    loads = "\n".join(f"cp{k} p{k} 0 10f\ncn{k} n{k} 0 10f" for k in range(1, 16))
-    # The select bank is left out: every tap gate is held off, as it is while
-    # the comparators decide.
-    return f"""Comparator thresholds in the stage
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/circuit/subadc.spice
-.include {ROOT}/circuit/mdac.spice
+    positive = " ".join(f"p{k}" for k in range(1, 16))
+    negative = " ".join(f"n{k}" for k in range(1, 16))
+    parents = f".include {ROOT}/circuit/subadc.spice"
+    bias = ph2 = ""
+    core = "xcore  xp xn tp tn outp outn vrefp ph1 ph1_b ph1e ph1e_b vdd 0 mdac_core"
+    if amplifier:
+        parents += f"\n.include {ROOT}/circuit/mdac.spice"
+        bias = "ibias  vdd      ibias 20u"
+        width = (DECIDE_TICKS - GAP_TICKS) * tick - EDGE
+        ph2 = f"pulse(0 {vdd} {strobe_at:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {cycle:.6e})"
+        core = "xamp   xp xn outp outn vrefp t8 ibias ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd 0 mdac"
+    gates = " ".join(["0"] * 16 + ["vdd"] * 16)
+    bank = ""
+    if selects:
+        gates = " ".join(f"g{k}" for k in range(16)) + " " + " ".join(f"gb{k}" for k in range(16))
+        bank = f"xsel   0 {' '.join(['0'] * 16)} {gates} vdd 0 selects"
+    return f"""Comparator thresholds of the stage, probed cycle by cycle
+.include {header}
+.include {netlist}
+{parents}
 
+* supplies and references as around the stage
 vdd    vdd      0  {vdd}
-vrefp  refp_src 0  {os.environ.get('SIGNOFF_VREFP', '0.85')}
-vrefn  refn_src 0  {os.environ.get('SIGNOFF_VREFN', '0.35')}
+vrefp  refp_src 0  {vrefp}
+vrefn  refn_src 0  {vrefn}
 rrefp  refp_src vrefp 20
 rrefn  refn_src vrefn 20
-ibias  vdd ibias 20u
-vinp   inp_src  0  {stepped(inputs / 2, cycles, 0.6)}
-vinn   inn_src  0  {stepped(-inputs / 2, cycles, 0.6)}
+{bias}
+
+* input through 50 Ohm, altered between cycles
+vinp   inp_src  0  dc {vcm + first_input / 2:.9f}
+vinn   inn_src  0  dc {vcm - first_input / 2:.9f}
 rinp   inp_src  inp 50
 rinn   inn_src  inn 50
-vph1   ph1_in   0  {pulse_train(sample, vdd)}
-vph2   ph2_in   0  {pulse_train(amplify, vdd)}
-xloadp outp 0 cap_cmim w=16.3u l=16.3u
-xloadn outn 0 cap_cmim w=16.3u l=16.3u
-{loads}
 
-xdrv   ph1_in ph1_in ph1_in ph2_in ph2_in 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph2 ph2_b
-+      strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
+* controller levels: PH1S, PH1, PH1E and PH1H leave it together
+vph1   ph1_in    0 pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {SAMPLE_TICKS * tick - EDGE:.6e} {cycle:.6e})
+vstb   strobe_in 0 pulse(0 {vdd} {strobe_at:.6e} {EDGE:.3e} {EDGE:.3e} {DECIDE_TICKS * tick - EDGE:.6e} {cycle:.6e})
+vph2   ph2_in    0 {ph2 or 0}
+
+xdrv   ph1_in ph1_in ph1_in ph1_in ph2_in strobe_in 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h ph2
++      ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
 xsmpp  inp xp ph1s ph1s_b vdd 0 bootstrap_switch
 xsmpn  inn xn ph1s ph1s_b vdd 0 bootstrap_switch
-xdac   vrefp vrefn {taps} xp xn {off} {off_b}
+xdac   vrefp vrefn {taps} xp xn {gates}
 +      cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
-xadc   xp xn {taps} strobe {p} {n} vdd 0 subadc
-xamp   xp xn outp outn vrefp t8 ibias ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd 0 mdac
+xadc   xp xn {taps} ph1h strobe {positive} {negative} vdd 0 subadc
+xloadp outp 0 cap_cmim w=16.3u l=16.3u
+xloadn outn 0 cap_cmim w=16.3u l=16.3u
+{core}
+{bank}
 
 * 10 GOhm from every node to ground gives the nodes that float at DC a path for
 * the operating point
-.options method={method} reltol=1e-3 rshunt=1e10
-{start}
-.tran 100p {stop:.6e} 0 400p
-.control
-save v(inp) v(inn) v(ph1e_b) {probes} v(vrefp) v(vrefn) {rails} v({CONTROL_NODE})
-run
-write {raw_name}
-.endc
+.options {SIMULATION_OPTIONS}
 .end
 """
 
 
 # ------------------------------------------------------------------------------
-# Run
+# Simulator
 # ------------------------------------------------------------------------------
 
-def read_cycles(data, vdd, fs_msps, control, indices):
-    """Decisions and tap differences of the probe cycles of one run.
+class Simulator:
+    """One ngspice process in pipe mode, stopped at the end of every cycle."""
 
-    Cycle i after the warm-up probes comparator indices[i] + 1.
-    """
-    warmup, cycles, _ = schedule(fs_msps, control, len(indices))
-    cycles = cycles[warmup:]
-    time = raw.vector(data, "time")
-    fired = []
+    def __init__(self, deck_name, folder):
+        self.log = open(os.path.join(folder, "ngspice.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.commands = 0
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed for them; any error raises."""
+        self.commands += 1
+        marker = f"@@ end of command {self.commands}"
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise MeasureError(f"ngspice stopped taking commands: {error}") from error
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise MeasureError("ngspice ended before its command was done; see ngspice.log")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            if not PROMPT.match(line):
+                printed.append(line)
+        if faults := [line.strip() for line in printed if ERROR.search(line)]:
+            self.log.flush()
+            raise MeasureError(f"ngspice: {faults[0]}")
+        return printed
+
+    def value(self, expression):
+        for line in self.command(f"print {expression}"):
+            name, _, number = line.partition("=")
+            if name.strip() == expression:
+                return float(number)
+        raise MeasureError(f"ngspice printed no value of {expression}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+class Probe:
+    """The stage in one ngspice run, one cycle a probe input."""
+
+    def __init__(self, folder, vdd, fs_msps, amplifier=True, selects=False):
+        self.folder = folder
+        self.vdd = vdd
+        self.fs_msps = fs_msps
+        self.amplifier = amplifier
+        self.selects = selects
+        self.vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
+        _, self.start, self.cycle = timing(fs_msps)
+        self.names = (["time", "v(strobe)", "v(vrefn)"] + [f"v(t{k})" for k in range(1, 16)] + ["v(vrefp)"]
+                      + [f"v(p{k})" for k in range(1, 16)] + [f"v(n{k})" for k in range(1, 16)])
+        self.simulator = None
+        self.plot = None
+        self.count = 0
+        self.first = 0
+        self.points = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        if self.simulator:
+            self.simulator.close()
+
+    def run(self, value):
+        """Sample value in the next cycle; return the taps and every comparator's decision."""
+        stop = self.start + (self.count + 1) * self.cycle
+        if self.simulator is None:
+            text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], self.vdd, self.fs_msps,
+                        float(os.environ.get("SIGNOFF_VREFP", "0.85")), float(os.environ.get("SIGNOFF_VREFN", "0.35")),
+                        self.vcm, value, self.amplifier, self.selects)
+            with open(os.path.join(self.folder, "probe.sp"), "w") as handle:
+                handle.write(text)
+            self.simulator = Simulator("probe.sp", self.folder)
+            self.simulator.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(self.names))
+            end = self.start + (MAX_CYCLES + WARMUP_CYCLES + 1) * self.cycle
+            self.simulator.command(f"stop when time = {stop:.9e}", f"tran 100p {end:.9e} 0 400p")
+            self.plot = "".join(self.simulator.command("echo $curplot")).strip()
+        else:
+            # The input steps as PH1 rises, where the clock edge breaks the
+            # timestep anyway, and settles through the opening sampler.
+            self.simulator.command("delete all", f"stop when time = {stop:.9e}",
+                                   f"alter vinp dc = {self.vcm + value / 2:.9f}",
+                                   f"alter vinn dc = {self.vcm - value / 2:.9f}", "resume")
+        self.count += 1
+        return self._read(stop)
+
+    def _read(self, stop):
+        last = int(self.simulator.value("length(time)")) - 1
+        copies = [f"let c{index} = {self.plot}.{name}[{self.first},{last}]" for index, name in enumerate(self.names)]
+        self.simulator.command("setplot new", *copies,
+                               "wrdata cycle.txt " + " ".join(f"c{index}" for index in range(len(self.names))),
+                               f"setplot {self.plot}")
+        self.first = last
+        columns = read_cycle(os.path.join(self.folder, "cycle.txt"), len(self.names))
+        time = columns[0]
+        self.points = time.size - 1
+        if abs(time[-1] - stop) > 1e-12:
+            raise MeasureError(f"the cycle ended at {time[-1]:.6e} s, not at {stop:.6e} s")
+        strobe = columns[1]
+        decisions = [decision(time, strobe, columns[19 + k], columns[34 + k], self.vdd) for k in range(COMPARATORS)]
+        quiet = waveform.crossings(time, strobe, self.vdd / 2, "rise")[0] - QUIET_LEAD
+        taps = np.array([waveform.sample(time, columns[2 + k], quiet)[0] for k in range(COMPARATORS + 2)])
+        return taps, decisions
+
+
+def read_cycle(path, count):
+    """Columns of one cycle as ngspice's wrdata wrote them, the scale twice first."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path} is not readable: {error}") from error
+    if data.shape[1] != count + 1 or data.shape[0] < 3:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {count + 1} columns")
+    return [data[:, index + 1] for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def measure(probe, log):
+    """Confirm every threshold; return the searches, the taps of every cycle and the undecided count."""
+    for _ in range(WARMUP_CYCLES if probe.amplifier else 1):
+        first_taps, _ = probe.run(0.0)
+    differences = tap_differences(first_taps)
+    searches = [Threshold(k, differences[k - 1]) for k in range(1, COMPARATORS + 1)]
+    taps = []
     undecided = 0
-    tap_differences = []
-    for index, cycle in zip(indices, cycles):
-        k = int(index) + 1
-        at = cycle["read"]
-        positive = waveform.logic(time, raw.vector(data, f"v(p{k})"), at, vdd)[0]
-        negative = waveform.logic(time, raw.vector(data, f"v(n{k})"), at, vdd)[0]
-        if positive == negative:
-            undecided += 1
-        fired.append(bool(positive and not negative))
-        quiet = cycle["strobe"] - 0.1e-9
-        tap_differences.append(_tap(data, time, k, quiet) - _tap(data, time, 16 - k, quiet))
-    return np.array(fired), np.array(tap_differences), undecided
+
+    # Upwards from mid-ladder, then downwards, so that the input moves little from
+    # one cycle to the next: the held X keeps about 3e-4 of the last input step.
+    for k in list(range(8, 16)) + list(range(7, 0, -1)):
+        search = searches[k - 1]
+        search.start = search.centre + expected_error(searches, k)
+        prior = prior_for(searches, k)
+        while not search.confirmed():
+            if len(taps) >= MAX_CYCLES:
+                raise MeasureError(f"the thresholds are not all confirmed after {MAX_CYCLES} probe cycles")
+            value = search.next_input(prior)
+            cycle_taps, decisions = probe.run(value)
+            taps.append(cycle_taps)
+            for other, (sign, delay) in zip(searches, decisions):
+                other.add(value, sign, delay, len(taps) - 1)
+            undecided += sum(sign == 0 for sign, _ in decisions)
+            log.write(f"{len(taps):3d} {k:2d} {value * 1e3:+10.4f} {probe.points:4d} "
+                      + " ".join(f"{sign:+d} {delay * 1e12:6.1f}" for sign, delay in decisions) + "\n")
+            log.flush()
+    return searches, np.array(taps), undecided
 
 
-def _tap(data, time, index, at):
-    name = {0: "v(vrefn)", 16: "v(vrefp)"}.get(index, f"v(t{index})")
-    return float(waveform.sample(time, raw.vector(data, name), at)[0])
+def summary(searches, taps):
+    """Threshold, tap difference and bracket width of every comparator.
 
-
-def spiceinit(folder):
-    """ngspice start-up file for the run folder: the kit's OSDI models, one thread."""
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {os.path.join(models, name)}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def simulate(inputs, vdd, fs_msps, folder, step, control=None):
-    """One run of ngspice, with the trapezoidal rule, and with Gear's where that fails.
-
-    The trapezoidal rule takes about a fifth fewer timepoints here. It stopped
-    in two of 66 samples with 'timestep too small' at the sampler's well diode,
-    where Gear's method runs through; such a run is repeated with it and
-    counted in gear_runs. A run that ends early counts as stopped.
+    The tap difference is the mean over the two cycles whose probes confirm
+    the threshold.
     """
-    _, _, stop = schedule(fs_msps, control, len(inputs))
-    for method in ("trap", "gear"):
-        name = f"step{step}" if method == "trap" else f"step{step}_gear"
-        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-            handle.write(deck(inputs, vdd, fs_msps, f"{name}.raw", control, method))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode == 0 and os.path.exists(os.path.join(folder, f"{name}.raw")):
-            data = raw.read(os.path.join(folder, f"{name}.raw"))
-            if raw.vector(data, "time")[-1] >= stop * (1 - 1e-6):
-                return data, method
-    raise stage.MeasureError(f"ngspice failed in step{step} with both methods; see {name}.log")
+    thresholds, differences, widths = [], [], []
+    for search in searches:
+        threshold, cycles = search.threshold()
+        low, high = search.bracket()
+        thresholds.append(threshold)
+        differences.append(tap_differences(np.mean(taps[cycles], axis=0))[search.index - 1])
+        widths.append(high - low)
+    return np.array(thresholds), np.array(differences), np.array(widths)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="comparator thresholds of the Basrel stage")
+    parser.add_argument("--without-amplifier", action="store_true",
+                        help="leave out the OTA, its common-mode loop and bias (comparison runs only)")
+    parser.add_argument("--selects", action="store_true",
+                        help="add the select bank with every select low (comparison runs only)")
+    args = parser.parse_args(argv)
     vdd = stage.supply()
     fs_msps = float(os.environ.get("SIGNOFF_FS_MSPS", "20"))
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        raise stage.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    spiceinit(folder)
-    nominal = (np.arange(1, 16) - 8) * 0.0625 * 0.96
-    search = Bisection(nominal)
-    tap_differences = np.full(COMPARATORS, np.nan)
-    counts = dict(undecided=0, runs=0, gear_runs=0)
-    control = None
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
-    def step(indices):
-        nonlocal control
-        data, method = simulate(search.inputs()[indices], vdd, fs_msps, folder, counts["runs"], control)
-        fired, differences, missed = read_cycles(data, vdd, fs_msps, control, indices)
-        if control is None:
-            control = float(raw.vector(data, f"v({CONTROL_NODE})")[-1])
-        counts["undecided"] += missed
-        counts["runs"] += 1
-        counts["gear_runs"] += method == "gear"
-        tap_differences[indices] = differences
-        return fired
+    try:
+        with Probe(folder, vdd, fs_msps, not args.without_amplifier, args.selects) as probe, \
+                open(os.path.join(folder, "probes.txt"), "w") as log:
+            searches, taps, undecided = measure(probe, log)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
-    search_all(search, step)
-    if np.isnan(tap_differences).any():
-        raise stage.MeasureError("a comparator was never probed")
-    errors = threshold_errors(search.estimates(), tap_differences)
-    for k, error in enumerate(errors, start=1):
-        print(f"# comparator {k:2d}: {error * 1e3:+.2f} mV")
-    stage.report({"threshold_error_mv": worst_mv(errors), "undecided": counts["undecided"],
-                  "resolution_mv": search.width() * 1e3, "runs": counts["runs"],
-                  "gear_runs": counts["gear_runs"]})
+    thresholds, differences, widths = summary(searches, taps)
+    errors = threshold_errors(thresholds, differences)
+    for search, threshold, difference, error, width in zip(searches, thresholds, differences, errors, widths):
+        print(f"# comparator {search.index:2d}: threshold {threshold * 1e3:+9.3f} mV, taps {difference * 1e3:+9.3f} mV, "
+              f"error {error * 1e3:+7.3f} mV, bracket {width * 1e3:.2f} mV, {len(search.targets)} probes")
+    stage.report({"threshold_error_mv": worst_mv(errors), "resolution_mv": max(widths) * 1e3,
+                  "probe_cycles": len(taps), "undecided": undecided})
 
 
 if __name__ == "__main__":
