@@ -35,9 +35,10 @@ REACH = 0.15
 MAX_PROBES = 16
 MAX_CYCLES = 100
 MAX_UNDECIDED = 3
-# The common-mode loop settles from the operating point over the first cycles;
-# without the OTA one cycle is enough.
-WARMUP_CYCLES = 6
+# Cycles at zero input after the operating point. The thresholds after one
+# agreed within 1 mV with those after six (tt), since the top plates are reset
+# every cycle whatever the common-mode loop holds.
+WARMUP_CYCLES = 2
 
 # Thresholds at tt agree within 1 mV with those at reltol 1e-4, for a third of
 # the timepoints.
@@ -386,10 +387,10 @@ def timing(fs_msps):
 def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_input, amplifier=True, selects=False):
     """The stage around the comparators up to their decision, with a DC input set each cycle.
 
-    The OTA, with its common-mode loop and bias, loads the top plates while X
-    is sampled, which moves the thresholds by up to 3 mV, so it stays in;
+    Without the OTA, its common-mode loop and bias, the thresholds at tt moved
+    outwards by up to 2.8 mV (mismatch samples 1 and 2), so they stay in;
     amplifier=False leaves only the MDAC capacitors and switches. selects adds
-    the select bank with every select low, which moves no threshold by more
+    the select bank with every select low, which moved no threshold by more
     than 1 mV. Both come after every other cell, so that the others draw the
     same mismatch.
     """
@@ -599,7 +600,7 @@ def read_cycle(path, count):
 
 def measure(probe, log):
     """Confirm every threshold; return the searches, the taps of every cycle and the undecided count."""
-    for _ in range(WARMUP_CYCLES if probe.amplifier else 1):
+    for _ in range(WARMUP_CYCLES):
         first_taps, _ = probe.run(0.0)
     differences = tap_differences(first_taps)
     searches = [Threshold(k, differences[k - 1]) for k in range(1, COMPARATORS + 1)]

@@ -248,7 +248,6 @@ def test_worst_is_the_largest_magnitude_wherever_it_stands(where):
 class FakeProbe:
     """Fifteen comparators on the law, one cycle a call, with fixed taps."""
 
-    amplifier = True
     points = 150
 
     def __init__(self, offsets, dead=None):
