@@ -40,8 +40,8 @@ MAX_UNDECIDED = 3
 # every cycle whatever the common-mode loop holds.
 WARMUP_CYCLES = 2
 
-# Thresholds at tt agree within 1 mV with those at reltol 1e-4, for a third of
-# the timepoints.
+# At tt the thresholds lie within 1.5 mV of those at reltol 1e-4, all but one
+# within 0.8 mV, for a third of the timepoints.
 SIMULATION_OPTIONS = "method=gear reltol=2e-3 rshunt=1e10"
 PROMPT = re.compile(r"^ngspice \d+ ->")
 ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|error:|timestep too small|aborted|no such command|"
