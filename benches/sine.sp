@@ -21,7 +21,7 @@ Basrel sine run, 100 conversions of a -1 dBFS 9.7 MHz input
 * ngspice drops trtol to 1 when XSPICE devices are present; keep the default 7
 set xtrtol=7
 save v(inp) v(inn) v(outp) v(outn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(code3)
-+ v(xdut.xana.ph1e) v(xdut.xana.ph1e_b) v(xdut.xana.ph1s_b) v(xdut.xana.ph2) v(xdut.xana.ph1h) v(xdut.xana.strobe)
++ v(xdut.xana.ph1e) v(xdut.xana.ph1e_b) v(xdut.xana.ph1s_b) v(xdut.xana.ph2) v(xdut.xana.xadc.hg) v(xdut.xana.strobe)
 + v(xdut.xana.xp) v(xdut.xana.xn) v(xdut.xana.xadc.xcmp8.inp) v(xdut.xana.xadc.xcmp8.inn)
 run
 write sine.raw

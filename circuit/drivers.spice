@@ -12,16 +12,6 @@ xn  out in vss vss sg13_lv_nmos w={wn} l={l} ng={max(1, ceil(wn/4e-6 - 1e-3))}
 .ends drivers_inv
 
 * ------------------------------------------------------------------------------
-* Two-input NOR
-* ------------------------------------------------------------------------------
-.subckt drivers_nor2 a b out vdd vss
-xpa  mid a   vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xpb  out b   mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xna  out a   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnb  out b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends drivers_nor2
-
-* ------------------------------------------------------------------------------
 * Two-input NAND
 * ------------------------------------------------------------------------------
 .subckt drivers_nand2 a b out vdd vss
@@ -44,30 +34,28 @@ xe2  e1       e2      vdd vss drivers_inv wn=3u   wp=6u
 xe3  e2       ph1e_b  vdd vss drivers_inv wn=8u   wp=16u   $ reset PMOS open within 70 ps
 xe4  e1       ph1e    vdd vss drivers_inv wn=6u   wp=12u
 
-* sampler phase, behind ph1e_b so the top plates open first
+* sampler phase, last of the three: the top plates open first, then the
+* comparators take their copies of X while the samplers still hold X to the
+* input, then the samplers open
 xs1  ph1s_in  s1      vdd vss drivers_inv wn=1u   wp=2u
-xs2  s1       s2      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channel sets the lead
-xs3  s2       s3      vdd vss drivers_inv wn=1u   wp=2u
-xs4  s3       s4      vdd vss drivers_inv wn=1u   wp=2u
-xs5  s4       s5      vdd vss drivers_inv wn=1u   wp=2u
-xs6  s5       s6      vdd vss drivers_inv wn=1u   wp=2u
-xs7  s6       ph1s_b  vdd vss drivers_inv wn=2u   wp=4u
-xs8  ph1s_b   ph1s    vdd vss drivers_inv wn=2u   wp=4u
+xs2  s1       s2      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channels set the lead
+xs3  s2       s3      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xs4  s3       s4      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xs5  s4       s5      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xs6  s5       s6      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xs7  s6       s7      vdd vss drivers_inv wn=1u   wp=2u
+xs8  s7       s8      vdd vss drivers_inv wn=1u   wp=2u
+xs9  s8       ph1s_b  vdd vss drivers_inv wn=2u   wp=4u
+xs10 ph1s_b   ph1s    vdd vss drivers_inv wn=2u   wp=4u
 
-* bus hold phase
-* PH1H stays high while PH1S, delayed by two more stages, is high, so the bus
-* gates open after the samplers at every corner. In calibration PH1S stays low
-* and the chain alone sets the fall, which it holds about as late, because the
-* calibration gates open with PH1H: once they opened 70 ps after the top plates,
-* and a calibration conversion took 0.6 mV more offset than a sampled one.
-xh1  ph1h_in  h1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channels set the delay
-xh2  h1       h2      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
-xh3  h2       h3      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
-xh4  h3       h4      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
-xh5  ph1s     q1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u   $ long channel sets the gap
-xh6  q1       q2      vdd vss drivers_inv wn=1u   wp=2u
-xh7  h4       q2      hb      vdd vss drivers_nor2
-xh8  hb       ph1h    vdd vss drivers_inv wn=2u   wp=4u
+* hold phase, between the two: X is stiff while the hold switches inject, and
+* the copies are taken within 100 ps of the charge on Cs
+xh1  ph1h_in  h1      vdd vss drivers_inv wn=2u   wp=4u
+xh2  h1       ph1h    vdd vss drivers_inv wn=4u   wp=8u    $ hold line driver, 50 fF
+
+* calibration timing, two stages behind PH1H
+xc1  ph1h     c1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u
+xc2  c1       ph1c    vdd vss drivers_inv wn=1u   wp=2u
 
 * amplifier phases, 150 fF on ph1 and 200 fF on ph1_b
 xa1  ph1_in   a1      vdd vss drivers_inv wn=1u   wp=2u
@@ -84,20 +72,20 @@ xt3  t2       t3      vdd vss drivers_inv wn=6u   wp=12u
 xt4  t3       strobe  vdd vss drivers_inv wn=24u  wp=48u   $ 100 ps edges into 0.9 pF
 
 * calibration gates
-* Each gate is enabled by its level from the controller and timed by PH1H, so
-* it opens after the top plates, as the samplers do; its charge then lands on
+* Each gate is enabled by its level from the controller and timed two stages
+* behind PH1H, so it opens after the top plates, as the samplers do; its charge then lands on
 * X after the charge on Cs is frozen.
-xcp7b  calp7_in ph1h cgbp7  vdd vss drivers_nand2
+xcp7b  calp7_in ph1c cgbp7  vdd vss drivers_nand2
 xcp7   cgbp7    cgp7   vdd vss drivers_inv wn=1u wp=2u
-xcp8b  calp8_in ph1h cgbp8  vdd vss drivers_nand2
+xcp8b  calp8_in ph1c cgbp8  vdd vss drivers_nand2
 xcp8   cgbp8    cgp8   vdd vss drivers_inv wn=1u wp=2u
-xcp9b  calp9_in ph1h cgbp9  vdd vss drivers_nand2
+xcp9b  calp9_in ph1c cgbp9  vdd vss drivers_nand2
 xcp9   cgbp9    cgp9   vdd vss drivers_inv wn=1u wp=2u
-xcn7b  caln7_in ph1h cgbn7  vdd vss drivers_nand2
+xcn7b  caln7_in ph1c cgbn7  vdd vss drivers_nand2
 xcn7   cgbn7    cgn7   vdd vss drivers_inv wn=1u wp=2u
-xcn8b  caln8_in ph1h cgbn8  vdd vss drivers_nand2
+xcn8b  caln8_in ph1c cgbn8  vdd vss drivers_nand2
 xcn8   cgbn8    cgn8   vdd vss drivers_inv wn=1u wp=2u
-xcn9b  caln9_in ph1h cgbn9  vdd vss drivers_nand2
+xcn9b  caln9_in ph1c cgbn9  vdd vss drivers_nand2
 xcn9   cgbn9    cgn9   vdd vss drivers_inv wn=1u wp=2u
 
 * wire estimates

@@ -110,6 +110,73 @@ at mid-ladder and 231 Ohm at its worst tap (0.65 V) at ss_cold
 ff_hot leaves 0.16 V to the 1.6 V limit for that. It is not changed yet,
 because X settling misses for the larger cause in section 3.1.
 
+1.10 X settling held back by the comparators
+--------------------------------------------
+
+The first cut's X settled to 4.9 mV at decision + 6 ns (section 3.1), because
+the fifteen comparators sat on X and their 30 reference branches on the taps,
+and both took their kick back from the ladder after the decision. The
+comparators now decide on held copies: each samples X and its two taps onto its
+own input gates through four equal switches while the hold line is high, and
+the switches open before the strobe, so nothing that the comparators do reaches
+X or the ladder. The same change removed 0.6 to 1 pF from X. With the ladder
+and gates of 1.11 and 1.14 the settle bench then gave at most 0.11 mV at
+ss_cold (design run of the settle bench, schematic with the extracted rdac,
+reltol 1e-5, before the in-range cases of section 3.12 were added).
+
+1.11 A shared comparator bus pushed the end thresholds outwards
+---------------------------------------------------------------
+
+The plan's first form of the held inputs put all fifteen comparators' X inputs
+on one bus a side, joined to X by one gate. The threshold bench gave, without
+mismatch, -42.6, -35.0, +34.5 and +42.2 mV on comparators 1, 2, 14 and 15 at
+tt and -70 mV at ss_cold. With the other fourteen comparators' strobes held
+low, comparator 15's threshold moved back by 42 mV, so the cause was the other
+comparators' decisions, which kick the shared bus before a comparator near its
+threshold has decided. Each comparator now has its own hold switches on X, of
+the same size as its reference switches, so its four held nodes are alike and
+no other comparator reaches them. Without mismatch the worst error is then
+4.2 mV at tt, ss_cold and ff_hot (threshold bench, schematic).
+
+1.12 Hold switch charge on a floating X
+---------------------------------------
+
+In that design the hold switches opened after the samplers, while X floated.
+Their charge then moved X and, through the switches still turning off, the
+held copies, but not the references on their stiff taps. The thresholds came
+out 0.75 to 1% larger than the tap differences, 3 to 4.3 mV at the ends
+(threshold bench without mismatch, tt, ss_cold and ff_hot). The hold line now
+falls between the top plates and the samplers, so X is still held to the input
+while the hold switches open, and the linear part vanished: the worst error
+without mismatch is 1.4 mV at tt (threshold bench, schematic). A bulk on X,
+which the first form used to avoid body effect, also coupled the held node to
+X through the junction; the bulks now sit on the supplies.
+
+1.13 Substrate NMOS in the tap gates
+------------------------------------
+
+The first cut put each tap's NMOS in an isolated p-well on its tap. The
+layout sign-off cannot extract or compare an isolated p-well, and each one put
+about 150 fF on its tap (kit model, tt). The NMOS now sits in the substrate, so
+it has body effect: a 24 um / 48 um gate is 156 Ohm at its worst tap at
+ss_cold with the gate at 1.2 VDD (sizing/rdac.py). The select lift capacitor
+went from 14 to 30 fF for that level (sizing/selects.py: 1.15, 1.20 and 1.11
+times VDD at tt, ss_cold and ff_hot), and the ladder from 1 kOhm to 400 Ohm, so
+the worst source at X is 270 Ohm at ss_cold (rdac bench, extracted).
+
+1.14 Calibration level 1 mV off on the extracted rdac
+-----------------------------------------------------
+
+With the extracted rdac the calibration conversions came out 0.6 mV,
+input-referred, from the sampled ones, and the residue error at tt was
+0.86 mV. X sat 1.0 mV off its level at PH1E's fall in a calibration
+conversion and not in a sampled one. The controller cleared the calibration
+gate levels with PH1, so the calibration gates switched off as the top plates
+opened, and their gate lines kicked X through the extracted wiring. The
+controller now keeps the levels until PH2 rises and the drivers time the gates
+two stages behind PH1H, so the gates open after the top plates. The schematic
+rdac, without the wiring, had not shown it.
+
 2. Controller
 =============
 
@@ -141,6 +208,32 @@ ngspice's Icarus shim keeps each port in one 32-bit word. A probe with a 40-bit
 input vector lost bits 32 and above. The wrapper therefore has two input
 vectors (control and comparators) and one output vector; Verilator lists the
 narrower vector first as well.
+
+2.4 A second output vector for PH1H
+-----------------------------------
+
+PH1H made the controller's 33rd output, over the 32 bits that the Icarus shim
+keeps in one port. The wrapper now has two output vectors, the clocked outputs
+and the selects.
+
+2.5 Icarus reports known outputs as unknown
+-------------------------------------------
+
+With PH1H added, the reset test reported every output as unknown, though each
+was 0 when printed alone. Icarus 13 returns 1 from $isunknown on some known
+concatenations (seen with widths of 10 and 49 bits). The test now uses a
+reduction XOR, which is x for any x or z bit.
+
+2.6 Select delay from a timed mapping
+-------------------------------------
+
+The select path's delays in the benches now come from sizing/controller_timing.py,
+which maps the controller to the kit's cells and times it in OpenSTA. A comparator
+rail reaches SEL in 1.65 ns in the slow library (1.08 V, 125 C); the same cells in
+ngspice at ss, 1.08 V and -10 C were 3% slower. From the last decision to the
+tap gate at half the supply the settle bench shows 1.26 ns at tt and 1.94 ns at
+ss_cold, against the plan's 1.0 ns; sections 3.9 and 3.10 give how X settles
+with it.
 
 3. System
 =========

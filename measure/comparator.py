@@ -384,15 +384,15 @@ def timing(fs_msps):
     return tick, START_TICKS * tick, CYCLE_TICKS * tick
 
 
-def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_input, amplifier=True, selects=False):
+def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_input, amplifier=False, selects=False):
     """The stage around the comparators up to their decision, with a DC input set each cycle.
 
-    Without the OTA, its common-mode loop and bias, the thresholds at tt moved
-    outwards by up to 2.8 mV (mismatch samples 1 and 2), so they stay in;
-    amplifier=False leaves only the MDAC capacitors and switches. selects adds
-    the select bank with every select low, which moved no threshold by more
-    than 1 mV. Both come after every other cell, so that the others draw the
-    same mismatch.
+    The comparators copy X before the samplers open and before PH2, so the
+    OTA, which starts with PH2, and the selects, which follow the decision, are
+    left out: with them the thresholds of mismatch samples 1 and 2 at tt moved
+    by at most 0.9 mV, within the 0.95 mV brackets. amplifier and selects add
+    them for that comparison. Both come after every other cell, so that the
+    others draw the same mismatch.
     """
     tick, start, cycle = timing(fs_msps)
     strobe_at = start + (SAMPLE_TICKS + GAP_TICKS) * tick
@@ -518,7 +518,7 @@ class Simulator:
 class Probe:
     """The stage in one ngspice run, one cycle a probe input."""
 
-    def __init__(self, folder, vdd, fs_msps, amplifier=True, selects=False):
+    def __init__(self, folder, vdd, fs_msps, amplifier=False, selects=False):
         self.folder = folder
         self.vdd = vdd
         self.fs_msps = fs_msps
@@ -646,8 +646,8 @@ def summary(searches, taps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator thresholds of the Basrel stage")
-    parser.add_argument("--without-amplifier", action="store_true",
-                        help="leave out the OTA, its common-mode loop and bias (comparison runs only)")
+    parser.add_argument("--with-amplifier", action="store_true",
+                        help="add the OTA, its common-mode loop and bias (comparison runs only)")
     parser.add_argument("--selects", action="store_true",
                         help="add the select bank with every select low (comparison runs only)")
     args = parser.parse_args(argv)
@@ -658,7 +658,7 @@ def main(argv=None):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     try:
-        with Probe(folder, vdd, fs_msps, not args.without_amplifier, args.selects) as probe, \
+        with Probe(folder, vdd, fs_msps, args.with_amplifier, args.selects) as probe, \
                 open(os.path.join(folder, "probes.txt"), "w") as log:
             searches, taps, undecided = measure(probe, log)
     except MeasureError as error:

@@ -9,6 +9,12 @@ from measure import raw, stage, waveform
 
 CONVERSIONS = 100
 
+# the NMOS gate line of the hold switches, and comparator 8's held copy of X,
+# which stands for all fifteen
+HOLD_LINE = "v(xdut.xana.xadc.hg)"
+HELD_P = "v(xdut.xana.xadc.xcmp8.inp)"
+HELD_N = "v(xdut.xana.xadc.xcmp8.inn)"
+
 
 def figures(records, aperture, lag, gaps):
     inputs = np.array([record["input"] for record in records])
@@ -21,7 +27,8 @@ def figures(records, aperture, lag, gaps):
         "residue_peak_mv": float(np.abs(residues).max()) * 1e3,
         "aperture_ps": float(aperture.max()) * 1e12,
         "held_lag_mv": float(np.abs(lag).max()) * 1e3,
-        "phase_gap_ps": float(np.min(gaps)) * 1e12,
+        "hold_lead_ps": float(np.min(gaps[:, 0])) * 1e12,
+        "phase_gap_ps": float(np.min(gaps[:, 1:])) * 1e12,
     }
 
 
@@ -44,47 +51,47 @@ def apertures(data, vdd):
 
 
 def phase_gaps(data, vdd, records):
-    """Smallest gap in the order PH1E, PH1S, PH1H, STROBE in each record, in seconds.
+    """Gaps between the edges that end the sample phase, one row a record, in seconds.
 
-    The top plates open as PH1E_B rises, the samplers as PH1S_B rises, the
-    hold switches as PH1H falls, and the comparators fire as STROBE rises, all
-    at half the supply. A gap is negative where two edges come out of order.
+    The top plates open as PH1E_B rises, the hold switches as their NMOS gate
+    line falls, the samplers as PH1S_B rises, and the amplifier and the
+    comparators start as PH2 and STROBE rise, all at half the supply. The
+    columns are hold after PH1E, PH1S after hold, and the earlier of PH2 and
+    STROBE after PH1S; a gap is negative where two edges come out of order.
     """
     time = raw.vector(data, "time")
+    names = ("PH1E", "hold", "PH1S", "PH2", "STROBE")
     edges = [waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph1e_b)"), vdd / 2, "rise"),
+             waveform.crossings(time, raw.vector(data, HOLD_LINE), vdd / 2, "fall"),
              waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph1s_b)"), vdd / 2, "rise"),
-             waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph1h)"), vdd / 2, "fall"),
+             waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph2)"), vdd / 2, "rise"),
              waveform.crossings(time, raw.vector(data, "v(xdut.xana.strobe)"), vdd / 2, "rise")]
     gaps = []
     for record in records:
         # each edge between the previous PH2 and this conversion's PH2 fall
         window = (record["start"] - 2e-9, record["end"])
         found = []
-        for name, times in zip(("PH1E", "PH1S", "PH1H", "STROBE"), edges):
+        for name, times in zip(names, edges):
             inside = times[(times > window[0]) & (times < window[1])]
             if inside.size != 1:
                 raise stage.MeasureError(f"{inside.size} {name} edges in the conversion at {record['start']:.4e} s")
             found.append(inside[0])
-        gaps.append(min(later - earlier for earlier, later in zip(found, found[1:])))
+        top, hold, sampler, amplifier, strobe = found
+        gaps.append([hold - top, sampler - hold, min(amplifier, strobe) - sampler])
     return np.array(gaps)
 
 
-# comparator 8's held copy of X stands for all fifteen
-HELD_P = "v(xdut.xana.xadc.xcmp8.inp)"
-HELD_N = "v(xdut.xana.xadc.xcmp8.inn)"
-
-
 def held_lags(data, vdd, records):
-    """Differential held copy of X where PH1H falls minus differential X where PH1E falls, each record."""
+    """Differential held copy of X where the hold line falls minus differential X where PH1E falls."""
     time = raw.vector(data, "time")
-    joined = waveform.crossings(time, raw.vector(data, "v(xdut.xana.ph1h)"), vdd / 2, "fall")
+    joined = waveform.crossings(time, raw.vector(data, HOLD_LINE), vdd / 2, "fall")
     held = raw.vector(data, HELD_P) - raw.vector(data, HELD_N)
     x = raw.vector(data, "v(xdut.xana.xp)") - raw.vector(data, "v(xdut.xana.xn)")
     lags = []
     for record in records:
         inside = joined[(joined > record["start"]) & (joined < record["end"])]
         if inside.size != 1:
-            raise stage.MeasureError(f"{inside.size} PH1H falls in the conversion at {record['start']:.4e} s")
+            raise stage.MeasureError(f"{inside.size} hold line falls in the conversion at {record['start']:.4e} s")
         lags.append(waveform.sample(time, held, inside[0])[0] - waveform.sample(time, x, record["start"])[0])
     return np.array(lags)
 

@@ -45,19 +45,21 @@ def test_figures_take_the_worst_of_each_in_either_order():
     # code 9 lies 14.6875 mV under 0.1 V; code 2 lies 87.1875 mV over -0.4 V
     rows = [(0.1, 9, 0.12), (-0.4, 2, -0.31)]
     for order in (slice(None), slice(None, None, -1)):
+        gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12]])
         result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12])[order],
-                              np.array([2e-3, -5e-3])[order], np.array([120e-12, 30e-12])[order])
+                              np.array([2e-3, -5e-3])[order], gaps[order])
         assert result["code_distance_mv"] == pytest.approx(87.1875)
         assert result["residue_peak_mv"] == pytest.approx(310)
         assert result["aperture_ps"] == pytest.approx(50)
         assert result["held_lag_mv"] == pytest.approx(5)
-        assert result["phase_gap_ps"] == pytest.approx(30)
+        assert result["hold_lead_ps"] == pytest.approx(-10)
+        assert result["phase_gap_ps"] == pytest.approx(120)
 
 
 def test_figures_use_each_conversions_span():
     records = records_of([(0.1, 9, 0.0)])
     records[0]["span"] = 0.5
-    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros(1))["code_distance_mv"] == pytest.approx(6.25)
+    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros((1, 3)))["code_distance_mv"] == pytest.approx(6.25)
 
 
 # ------------------------------------------------------------------------------
@@ -98,7 +100,7 @@ def held_run(joined_at=(24e-9, 24e-9)):
     x = 0.05 + 2e6 * time
     held = -0.02 + 5e6 * time
     data = {"time": time,
-            "v(xdut.xana.ph1h)": pwl(time, falls(joined)),
+            sine.HOLD_LINE: pwl(time, falls(joined)),
             "v(xdut.xana.xp)": 0.6 + x / 2, "v(xdut.xana.xn)": 0.6 - x / 2,
             sine.HELD_P: 0.6 + held / 2, sine.HELD_N: 0.6 - held / 2}
     records = [dict(start=edge + EDGE / 2, end=edge + 27e-9) for edge in sampled]
@@ -117,10 +119,10 @@ def test_held_lag_compares_the_copy_at_ph1h_with_x_at_ph1e():
 def test_held_lag_needs_one_ph1h_fall_a_conversion():
     data, records, _ = held_run()
     with pytest.raises(stage.MeasureError):
-        sine.held_lags(dict(data, **{"v(xdut.xana.ph1h)": np.zeros(data["time"].size)}), VDD, records)
-    twice = np.maximum(data["v(xdut.xana.ph1h)"], pwl(data["time"], falls([30e-9], rise_at=28e-9)))
+        sine.held_lags(dict(data, **{sine.HOLD_LINE: np.zeros(data["time"].size)}), VDD, records)
+    twice = np.maximum(data[sine.HOLD_LINE], pwl(data["time"], falls([30e-9], rise_at=28e-9)))
     with pytest.raises(stage.MeasureError):
-        sine.held_lags(dict(data, **{"v(xdut.xana.ph1h)": twice}), VDD, records)
+        sine.held_lags(dict(data, **{sine.HOLD_LINE: twice}), VDD, records)
     del data[sine.HELD_N]
     with pytest.raises(raw.RawError):
         sine.held_lags(data, VDD, records)
@@ -140,41 +142,49 @@ def test_sine_run_must_hold_its_conversions(monkeypatch):
 # ------------------------------------------------------------------------------
 
 def phase_run(offsets):
-    """One conversion a row of (PH1S, PH1H, STROBE) offsets from PH1E_B's rise at 22 ns."""
+    """One conversion a row of (hold, PH1S, PH2, STROBE) offsets from PH1E_B's rise at 22 ns."""
     time = np.arange(0, len(offsets) * PERIOD, 5e-12)
-    top, sampler, hold, strobe = [], [], [], []
-    for n, (to_sampler, to_hold, to_strobe) in enumerate(offsets):
+    top, sampler, hold, amplifier, strobe = [], [], [], [], []
+    for n, (to_hold, to_sampler, to_amplifier, to_strobe) in enumerate(offsets):
         base = PERIOD * n + 22e-9
         top.append((PERIOD * n + 1e-9, base))
         sampler.append((PERIOD * n + 1.2e-9, base + to_sampler))
         hold.append(base + to_hold)
+        amplifier.append((base + to_amplifier, PERIOD * n + 48e-9))
         strobe.append((base + to_strobe, PERIOD * n + 49e-9))
     data = {"time": time, "v(xdut.xana.ph1e_b)": pwl(time, lows(top)),
             "v(xdut.xana.ph1s_b)": pwl(time, lows(sampler)),
-            "v(xdut.xana.ph1h)": pwl(time, falls(hold)),
+            sine.HOLD_LINE: pwl(time, falls(hold)),
+            "v(xdut.xana.ph2)": VDD - pwl(time, lows(amplifier)),
             "v(xdut.xana.strobe)": VDD - pwl(time, lows(strobe))}
     records = [dict(start=PERIOD * n + 22e-9, end=PERIOD * n + 47e-9) for n in range(len(offsets))]
     return data, records
 
 
-def test_phase_gap_is_the_smallest_step_of_each_conversion():
-    data, records = phase_run([(40e-12, 300e-12, 1.3e-9), (60e-12, 90e-12, 1.2e-9)])
-    assert sine.phase_gaps(data, VDD, records) == pytest.approx([40e-12, 30e-12], abs=1e-13)
+def test_phase_gaps_follow_the_order_of_the_edges():
+    data, records = phase_run([(40e-12, 300e-12, 1.3e-9, 1.35e-9), (60e-12, 90e-12, 1.25e-9, 1.2e-9)])
+    assert sine.phase_gaps(data, VDD, records) == pytest.approx(
+        np.array([[40e-12, 260e-12, 1.0e-9], [60e-12, 30e-12, 1.11e-9]]), abs=1e-13)
 
 
 def test_phase_gap_is_negative_out_of_order():
-    # the hold switches open before the samplers
-    data, records = phase_run([(200e-12, 150e-12, 1.3e-9)])
-    assert sine.phase_gaps(data, VDD, records) == pytest.approx([-50e-12], abs=1e-13)
-    # the strobe comes before the hold switches open
-    data, records = phase_run([(40e-12, 300e-12, 250e-12)])
-    assert sine.phase_gaps(data, VDD, records) == pytest.approx([-50e-12], abs=1e-13)
+    # the samplers open before the hold switches
+    data, records = phase_run([(200e-12, 150e-12, 1.3e-9, 1.3e-9)])
+    assert sine.phase_gaps(data, VDD, records)[0] == pytest.approx([200e-12, -50e-12, 1.15e-9], abs=1e-13)
+    # the amplifier starts before the samplers open
+    data, records = phase_run([(40e-12, 300e-12, 250e-12, 1.3e-9)])
+    assert sine.phase_gaps(data, VDD, records)[0][2] == pytest.approx(-50e-12, abs=1e-13)
+    # the strobe comes before the samplers open
+    data, records = phase_run([(40e-12, 300e-12, 1.3e-9, 280e-12)])
+    assert sine.phase_gaps(data, VDD, records)[0][2] == pytest.approx(-20e-12, abs=1e-13)
 
 
 def test_phase_gap_needs_every_edge():
-    data, records = phase_run([(40e-12, 300e-12, 1.3e-9)])
+    data, records = phase_run([(40e-12, 300e-12, 1.3e-9, 1.3e-9)])
     with pytest.raises(stage.MeasureError):
         sine.phase_gaps(dict(data, **{"v(xdut.xana.strobe)": np.zeros(data["time"].size)}), VDD, records)
-    del data["v(xdut.xana.ph1h)"]
+    with pytest.raises(stage.MeasureError):
+        sine.phase_gaps(dict(data, **{"v(xdut.xana.ph2)": np.zeros(data["time"].size)}), VDD, records)
+    del data[sine.HOLD_LINE]
     with pytest.raises(raw.RawError):
         sine.phase_gaps(data, VDD, records)
