@@ -333,18 +333,17 @@ def test_deck_splits_the_input_and_holds_the_tap_gates_off():
     assert re.search(r"^vinn\s+inn_src\s+0\s+dc 0\.55", text, re.M)
     assert " xp xn " + "0 " * 16 + "vdd " * 15 + "vdd\n" in text
     assert ".include header.spice" in text and ".include cells.spice" in text
-    assert re.search(r"^xamp\s.*\smdac$", text, re.M) and re.search(r"^ibias\s", text, re.M)
-    assert "selects" not in text
+    assert re.search(r"^xcore\s.*\smdac_core$", text, re.M) and not re.search(r"^ibias\s", text, re.M)
+    assert "selects" not in text and "xamp" not in text
 
 
 def test_compared_cells_come_after_the_shared_ones():
-    plain = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=False))
     bench = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0))
-    added = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, selects=True))
-    assert plain[-1] == "xcore" and bench[-1] == "xamp"
-    assert bench[:-1] == plain[:-1]
-    assert added == bench + ["xsel"]
-    assert "xamp" not in comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=False)
+    amplified = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=True))
+    added = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=True, selects=True))
+    assert bench[-1] == "xcore" and amplified[-1] == "xamp"
+    assert amplified[:-1] == bench[:-1]
+    assert added == amplified + ["xsel"]
 
 
 def test_cycle_timing_follows_the_clock():
