@@ -67,23 +67,19 @@ test: build unit rtl-test pending signoff
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ------------------------------------------------------------------------------
-# Each block's shortest bench once at each crossed corner. The five benches run
-# at once, each through the corners in turn, because a bench's runs share one
-# folder. The figures land in build/crossings/BENCH-CORNER.log.
-CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs ff_wcs
-CROSSING_BENCHES := settle stress stability comparator rdac
+# Each block's shortest bench once at each crossed corner: one signoff sim a
+# bench, which runs the five corners at once, and a failing bench does not stop
+# the next. The figures land in build/crossings/BENCH.log.
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 
 crossings: build
 	mkdir -p build/crossings
-	$(MAKE) -j5 $(addprefix crossing-,$(CROSSING_BENCHES))
+	-$(SIGNOFF) sim crossings/rdac.toml rdac --corner $(CROSSINGS) > build/crossings/rdac.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml stability --corner $(CROSSINGS) > build/crossings/stability.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml stress --corner $(CROSSINGS) > build/crossings/stress.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml comparator --corner $(CROSSINGS) --samples 0 > build/crossings/comparator.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml settle --corner $(CROSSINGS) > build/crossings/settle.log 2>&1
 	@grep -H "^row" build/crossings/*.log
-
-crossing-%:
-	config=crossings/basrel.toml; [ $* = rdac ] && config=crossings/rdac.toml; \
-	samples=; [ $* = comparator ] && samples="--samples 0"; \
-	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim $$config $* --corner $$corner $$samples > build/crossings/$*-$$corner.log 2>&1; \
-	done
 
 clean:
 	rm -rf build

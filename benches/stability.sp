@@ -3,7 +3,6 @@ Basrel MDAC loop stability in the amplify phase at three residues
 * stability.sp  MDAC loop gains in PH2 by Tian's method
 * ==============================================================================
 .include $ROOT/circuit/mdac.spice
-.include $ROOT/circuit/subadc.spice
 .include $ROOT/benches/start_state.inc
 
 .param tconv  = {1u / fs_msps}
@@ -47,10 +46,11 @@ vph2   ph2_in   0  dc {vdd} pulse(0 {vdd} {7.5*tick} {edge} {edge} {8*tick-edge}
 vsel   sel_in   0  dc {selected*vdd} pulse(0 {vdd} {8.5*tick} {edge} {edge} {7*tick+0.45n} {tconv})
 
 * ------------------------------------------------------------------------------
-* Stage without the controller
+* Stage without the controller and the comparators
 * ------------------------------------------------------------------------------
-* The comparators are idle, their hold switches open in PH2, so they load X
-* as in a conversion.
+* The comparators' hold switches are open in PH2 and add about 70 fF of
+* junction to the 1.4 pF on each side of X; they are left out, because the
+* fifteen comparators would double the cost of the bench.
 xdrv   ph1_in ph1_in ph1_in ph1_in ph2_in 0 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h
 +      ph2 ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
 xsel   sel_in 0 0 0 0 0 0 0 0 sel_in 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14
@@ -60,8 +60,6 @@ xsmpn  inn xn ph1s ph1s_b vdd 0 bootstrap_switch
 xdac   vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 xp xn g0 g1 g2 g3 g4 g5 g6 g7
 +      g8 g9 g10 g11 g12 g13 g14 g15 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14
 +      gb15 cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
-xadc   xp xn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ph1h 0 p1 p2 p3 p4 p5 p6 p7 p8 p9
-+      p10 p11 p12 p13 p14 p15 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vdd 0 subadc
 
 * ------------------------------------------------------------------------------
 * MDAC

@@ -14,7 +14,7 @@ xinvn  hg_b   hold   vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=3
 xpre   mid    hg_b   vdd    vdd  sg13_lv_pmos w=24u  l=0.13u ng=6   $ precharge 250 fF of line in 200 ps
 xcut   hg     plate  mid    vdd  sg13_lv_pmos w=24u  l=0.13u ng=6   $ opens as the plate rises
 xhold  hg     hg_b   vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=3   $ switches open within 100 ps
-xlift  plate  hg                 cap_cmim     w=7.6u l=7.6u         $ 87 fF, 0.15 to 0.2 VDD of lift
+xlift  plate  hg                 cap_cmim     w=6.3u l=6.3u         $ 60 fF, 0.15 to 0.25 VDD of lift, 1.51 V at ff_hot
 
 * plate, 0.5 ns behind the line so that it is at VDD first
 xd1    hold   d1     vdd    vss  hold_line_inv wn=0.5u wp=1u l=0.4u
@@ -22,7 +22,7 @@ xd2    d1     d2     vdd    vss  hold_line_inv wn=0.5u wp=1u l=0.4u
 xd3    d2     d3     vdd    vss  hold_line_inv wn=0.5u wp=1u l=0.4u
 xd4    d3     d4     vdd    vss  hold_line_inv wn=0.5u wp=1u l=0.4u
 xd5    d4     d5     vdd    vss  hold_line_inv wn=2u   wp=4u
-xd6    d5     plate  vdd    vss  hold_line_inv wn=6u   wp=12u  $ 87 fF of lift capacitor
+xd6    d5     plate  vdd    vss  hold_line_inv wn=6u   wp=12u  $ 60 fF of lift capacitor
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -97,7 +97,8 @@ side of the StrongArm has its gate near 0.38 V, which is near its threshold at
 ss_cold, so most likely only half of the input difference is sensed and every
 other device's mismatch is referred to the input with a gain near 2. This was
 not yet confirmed from the operating point. Larger input devices alone would
-also load X, so the fix is open and the row stays in the pending list.
+also load X. With the held inputs they no longer do, and comparators 1, 2, 14
+and 15 now have doubled input pairs (sections 1.10 to 1.12).
 
 1.9 Tap gate over its share of the source resistance
 -----------------------------------------------------
@@ -251,9 +252,8 @@ brought the figure only to 4.1 mV, so the reference recovery is not the main
 part. The linear model of X, the summing node and the OTA (sizing/rdac.py)
 predicts 0.45 mV for a 47 mV differential step with 500 Ohm at ss_cold, 4.5 ns
 after the gate turns on, and 0.19 mV with 300 Ohm, so the differential part
-alone is also near the row. The row stays pending until the comparators'
-common-mode kickback is cancelled or the OTA's common-mode loop is made faster,
-and until rdac is drawn and extracted.
+alone is also near the row. Sections 1.10 and 3.10 give the fix and the
+figures that followed.
 
 3.2 Whole-stage simulation cost
 -------------------------------
@@ -275,8 +275,9 @@ At ss_cold the operating point failed, because X, the summing nodes and the
 CMFB control node float at DC while the controller is in reset. The decks add
 10 GOhm from every node to ground (rshunt), which leaves time constants above
 a millisecond. The CMFB still starts from an arbitrary level and needs about
-eight conversions to settle, so every stage bench runs eight conversions
-before its first measured one.
+eight conversions to settle. The stage decks other than start-up now start
+the control node and the refresh capacitors at their settled levels (a
+per-corner table), and run two warm-up conversions.
 
 3.4 First comparator cycle after the operating point
 ----------------------------------------------------
@@ -322,3 +323,82 @@ The controller testbench script first rebuilt build/rtl/basrel_ctrl.vvp,
 which the stage benches load through d_cosim, while those benches ran in
 parallel under signoff. The image is built once by make rtl, and the script
 only reads it.
+
+3.8 Extracted rdac with one transistor a finger
+-----------------------------------------------
+
+Magic extracts every finger as its own device, so the extracted rdac held 648
+PSP instances where the schematic has 76, and device evaluation is most of a
+stage run's cost. layout/merge_fingers.py writes the netlist that the stage
+benches simulate: fingers that share gate, bulk, length, model and channel
+terminals become one device with their widths and junctions summed, and every
+wiring capacitor is kept. signoff checks that this netlist matches the
+schematic and holds Magic's capacitance.
+
+3.9 rdac wiring resistance
+--------------------------
+
+Sign-off extracts rdac for capacitance only. One resistance extraction of the
+same layout (signoff extract with parasitics rc, run once outside CI) gave tap
+levels within 0.15 mV of the capacitance extraction at tt, varying linearly
+from +0.15 mV at tap 1 to -0.15 mV at tap 15, which is about 0.13 Ohm of metal
+at each end of the ladder and none between segments. The ends' metal shortens
+the span between the ladder's own ends by 0.33 mV of 455 mV, which the
+calibration's gain takes up for the middle of the range and which leaves at
+most 0.3 mV at codes 0 and 15 where the span is sensed at the ports.
+
+3.10 X settling with the held inputs, model against bench
+---------------------------------------------------------
+
+sizing/rdac.py models X, its tap, the summing node and the OTA as a linear
+integrator. It takes the capacitance on X from an AC run with everything but Cs
+attached (900 fF at ss_cold, of which about 250 fF is the extracted wiring),
+the source from the gate and ladder sweeps (156 plus 118 Ohm at tap 9 at
+ss_cold), the OTA from the stability bench (2.6 GHz from its gain at 10 MHz)
+and the time from the last decision to the gate from the settle bench
+(1.26, 1.94 and 0.87 ns at tt, ss_cold and ff_hot). For a 56 mV step it
+predicts 0.027, 0.138 and 0.015 mV at decision + 6 ns. The settle bench's
+figures at each corner are in the results tables; it measures less than the
+model, which has no second pole in the OTA and counts the whole step.
+
+3.11 Controller image cannot be reset
+-------------------------------------
+
+The residue and settle decks first read the ladder span from an operating
+point and reset the circuit before the transient. The Icarus image under
+d_cosim then refused to restart ('This VVP simulation has already run and can
+not be reused') and the controller's outputs were lost. The span now comes
+from a per-corner table (benches/start_state.inc) that sizing/rdac.py prints,
+and the residue measurement checks the inputs against the span it measures.
+
+3.12 Settle cases that saturate the amplifier
+---------------------------------------------
+
+Forced steps of at least 56 mV a side, as first added, leave residues of about
+1 V, so the OTA saturates and X settles as a plain RC, which is easier than
+the in-range case. The settle bench keeps them and adds four forced codes on a
+sampled input that leave the residue at +/-0.45 V, at mid-ladder and at both
+ends. It also judges each side by its largest distance from the tap from
+decision + 6 ns until 0.5 ns before PH2 falls, so ringing after the 6 ns
+counts. The settled tap is read 0.5 ns before PH2 falls: 20 ps before the
+edge, the falling PH2 had already moved the tap by 0.35 mV at tt.
+
+3.13 Stability bench with the real source of X
+----------------------------------------------
+
+With X driven through the rdac gate and ladder, and the phases from the
+drivers, the operating point of the amplifying state failed at ss_cold,
+because the open switches left the sampler, the bus and X without a DC path.
+The bench now gives X a 1 TOhm path to the input in the transient and 10 MOhm
+in the operating point, and 1 TOhm from every node to ground, which moves the
+summing node by under 1 mV against the transient. In ngspice's control
+language '<' and '>' in a let statement redirect input and output, so the
+bench compares with lt and gt.
+
+3.14 Channel charge compensation kept
+-------------------------------------
+
+Without the comparators' channel-charge compensation devices, which would
+have saved 60 of the stage's 843 transistors, the threshold bench gave 5.9 mV
+worst without mismatch at tt against 1.4 mV with them, mostly at the ends.
+They stay.

@@ -227,3 +227,252 @@ switch at ff_hot gave 5.5 nA for the NMOS at 0.47 V and 76 nA for the PMOS at
 0.50 V of forward bias (schematic, ff, 85 C). With about 200 Ohm in the gate
 this is under 20 uV at X, and while X floats before the decision it drifts
 under 0.3 mV, so the bulks stay on the taps.
+
+4. Review of the revision after the first cut
+=============================================
+
+The first cut missed X settling by a factor of 20, and the plan was revised
+(held comparator inputs). One reviewer who had no part in the revision got the
+specification, the whole plan and the first review, and worked concrete cases
+by hand and with small linear models, without circuit simulation. Section 5
+records how the built design departs from two of the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR11
+     - serious
+     - The revision budgeted X with Cs grounded. With the OTA in the loop
+       (beta 0.07, 1.5 GHz), 500 Ohm, 1.1 pF, a 56 mV step and 1.9 ns from
+       the decision to the gate, X is still 0.82 mV off at decision + 6 ns.
+     - X budgeted with the OTA loop. As built: 270 Ohm at ss_cold, an OTA
+       whose gain at 10 MHz gives 2.6 GHz, 0.92 pF on X besides Cs, and
+       1.9 ns from the last decision to the gate (section 5, DR17 and C2).
+     - Row x_settle at every corner on the extracted rdac; the model's
+       figure beside the bench's in the design notes
+   * - DR12
+     - serious
+     - A bus held through a 1.3 kOhm gate differs from the charge on Cs by 10
+       to 19 mV at the zero crossing of the sine.
+     - As built there is no bus: each comparator copies X through its own
+       switch of 0.18 ns at ss_cold, while the samplers still hold X, within
+       100 ps of the top plates opening.
+     - Sine bench prints held_lag_mv (comparator 8's copy against X at
+       PH1E's fall) and hold_lead_ps; row phase_order
+   * - DR13
+     - serious
+     - In calibration the comparators were not strobed, so a forced-code
+       settle case had no decision to count from.
+     - Calibration strobes the comparators, and the forced code waits for
+       all 15 or the timeout.
+     - Settle bench forced-code cases; controller test (calibration with a
+       late and with a stuck comparator)
+   * - DR14
+     - serious
+     - A PMOS pair for the low end kicks its held reference the other way.
+     - Every pair stays NMOS; comparators 1, 2, 14 and 15 have doubled pairs.
+     - Rows comparator_threshold, comparator_threshold_tight and
+       comparator_threshold_corners
+   * - DR15
+     - moderate
+     - Held references of about 44 fF have 1.42 mV of kT/C at 3 sigma.
+     - Noise line raised to 2.5 mV. As built each held node is about 65 fF a
+       unit.
+     - Redundancy budget in the datasheet
+   * - DR16
+     - moderate
+     - With 66 comparator samples the 30-minute aim is out of reach.
+     - Stated as missed; the comparator bench is cut to a few probe cycles a
+       comparator, in one process a sample.
+     - README CPU table and the CI log
+
+5. Review of the built revision
+===============================
+
+The built revision departs from the plan in a few points: a 400 Ohm ladder
+with substrate NMOS tap gates, a select path of about 1.9 ns at ss_cold in
+place of 1.0 ns, a forced-code mode on a sampled input (CAL_LEVEL 7), a start
+state for the common-mode loop, and, after the first round of this review,
+per-comparator hold switches in place of the plan's shared bus. Two reviewers
+who had no part in it got the specification, the plan and a list of these
+changes, and worked cases by hand and with small numpy models, without circuit
+simulation. The second one reviewed the per-comparator hold alone (DR29 to
+DR31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR17
+     - serious
+     - The settle bench's forced steps of 56 mV a side put the residue at
+       about 1 V, so the OTA saturates and X settles as a plain RC, which the
+       row does not mean; in range no side moves more than about 45 mV. One
+       instant at 6 ns also misses ringing.
+     - Four forced-code cases leave the residue at +/-0.45 V, at mid-ladder
+       and at both ends, beside the 56 mV cases; each side's error is its
+       largest distance from the tap between decision + 6 ns and 0.5 ns
+       before PH2 falls, at reltol 1e-5.
+     - Row x_settle (settle bench)
+   * - DR18
+     - serious
+     - The plan's power table with the new ladder adds to 4.56 mW.
+     - No change: measured 2.75 mW at tt (1.36 mW ladder, 1.39 mW supply),
+       before the controller's own power.
+     - Row power
+   * - DR19
+     - serious
+     - A capacitance-only extraction leaves out the ladder's wire
+       resistance, which with 1.14 mA could add DAC error.
+     - Sign-off stays capacitance-only, as the plan sets it. One resistance
+       extraction of rdac gave tap levels within 0.15 mV of the capacitance
+       one at tt, varying linearly from +0.15 mV at tap 1 to -0.15 mV at tap
+       15: about 0.13 Ohm of metal at each end and none between segments.
+     - Design notes, rdac wiring resistance
+   * - DR20
+     - moderate
+     - The comparators see X later than Cs froze it, by the PH1E-to-PH1S gap
+       and the bus lag.
+     - The copies are taken while the samplers hold X to the input, within
+       about 40 to 60 ps of the top plates opening, so the gap to PH1S no
+       longer counts.
+     - Sine bench prints held_lag_mv and hold_lead_ps; row phase_order
+   * - DR21
+     - moderate
+     - The OTA offset at 3 sigma times 1/(8 beta) is 6.7 mV against a 5 mV
+       line, and three samples show little.
+     - No change in circuit. The stage offset row stays at 7.5 mV on three
+       samples at each corner; the sum of the redundancy lines with every row
+       at its limit exceeds 31.25 mV, so the datasheet's budget uses measured
+       figures.
+     - Row stage_offset; sine rows
+   * - DR22
+     - moderate
+     - With 20 Ohm references the 400 Ohm ladder spans 0.455 V, so a 1 Vpp
+       input clips at the top codes.
+     - The full scale is the measured span (plan, section 2). The datasheet
+       states it with the reference current and source resistance; a
+       larger ladder would cost X settling.
+     - Datasheet; sine rows at -1 dBFS
+   * - DR23
+     - moderate
+     - On a shared bus the other comparators' decisions kick a comparator
+       near its threshold, most at the ends.
+     - Confirmed by the bench (42.6 mV at tt without mismatch, design notes
+       1.11). Each comparator now has its own hold switches.
+     - Comparator rows
+   * - DR24
+     - moderate
+     - While X floats before the select the feedback factor rises, and the
+       phase margin falls.
+     - Measured as a side figure: 59.9 degrees at tt with the select off
+       against 66.4 with it on. The row keeps the amplifying configuration
+       with the DAC connected, in which the residue forms.
+     - Stability bench prints dm_margin_floating_deg
+   * - DR25
+     - moderate
+     - A stale start state for the common-mode loop survives two warm-up
+       conversions.
+     - The start-up bench starts from 0 V without it; the table's figures
+       name the run they come from.
+     - Row startup
+   * - DR26
+     - minor
+     - Terminal voltages are checked at ff_hot only.
+     - The stress bench runs at each crossed corner in make crossings.
+     - Crossings record
+   * - DR27
+     - minor
+     - Counting residue inputs by code fails a good design.
+     - They are counted by position in the span.
+     - Residue measurement test
+   * - DR28
+     - minor
+     - A race between all-done and the decode; forward-biased PMOS drains
+       into low taps' wells at 85 C; isolated p-wells missing from schematics.
+     - The decode is monotonic and the gate-level run with unit delays checks
+       one-hot selects; the junctions are simulated in every stage bench; the
+       hold switches now sit on the supplies and rdac has no isolated p-well.
+     - Controller test; residue and settle rows at ff_hot
+   * - DR29
+     - moderate
+     - The order check at half the supply does not cover calibration, PH2
+       or the switch thresholds.
+     - The hold now falls before the samplers open, so X is stiff at the
+       hold; the row takes hold to PH1S and PH1S to the earlier of PH2 and
+       STROBE with 100 ps of margin, and the calibration gates are timed two
+       stages behind the hold.
+     - Row phase_order; residue row (calibration)
+   * - DR30
+     - low
+     - The end comparators take 1.1 to 1.5 mV of threshold per mV of common
+       mode between held X and held references, and the sampler's charge
+       reached only the X copies.
+     - With the hold before the samplers open, the sampler's charge no
+       longer reaches the copies; the linear threshold error seen with the
+       late hold vanished (design notes 1.12).
+     - Comparator rows
+   * - DR31
+     - low
+     - The power table no longer closes.
+     - As DR18.
+     - Row power
+
+6. Defects of the first cut
+===========================
+
+A review of the first cut's benches and measurement code found the defects
+below. Each is repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Defect
+     - Repair
+     - Covered by
+   * - The settle bench had no step of 56 mV a side and took its start only
+       from the last decision.
+     - Forced-code cases at mid-ladder and both ends; the start is the earlier
+       of the last decision and the tick-9 timeout.
+     - Settle measurement tests
+   * - The start-up bench accepted any settled residue, so a stage that never
+       started or latched passed.
+     - The settled code and residue must match the input's.
+     - Start-up measurement tests
+   * - Residue inputs sat at fractions of a 0.5 V span, so segments 1 and 14
+       had one point and two points lay beyond the ladder.
+     - Inputs at 1/4 and 3/4 of each segment of the corner's span; the
+       measurement fails below two inputs a segment.
+     - Residue measurement tests
+   * - The stability bench drove X from an ideal 250 Ohm source at one residue,
+       with ideal phases.
+     - X through the rdac gate and ladder, phases from the drivers, residues
+       of -500, 0 and +500 mV.
+     - Rows ota_phase_margin and cm_loop_margin
+   * - The clock reached the controller through a bridge, so PH1E's fall
+       wandered by up to 231 ps.
+     - A digital clock source.
+     - Sine bench aperture_ps
+   * - Comparator outputs carried their wire load only in one bench, and the
+       power figure left out the controller without saying so.
+     - Output loads in the sub-ADC; the power figure says so.
+     - README and datasheet
+   * - Twelve one-line slips in measure/ passed all 36 tests.
+     - Tests with known answers for every measurement; the slips planted to
+       check them are listed in the commit that added them.
+     - Unit tests
+   * - doc/results.py decided met or missed itself.
+     - It takes each row's status from signoff's report.
+     - Results table tests

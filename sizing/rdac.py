@@ -53,7 +53,7 @@ CTAP_F = 0.1e-12
 STEP_V = 0.056                      # one segment plus a 25 mV comparator error
 AFTER_S = 6e-9
 OTA_GBW_HZ = {"tt": 2.61e9, "ss_cold": 2.62e9, "ff_hot": 2.47e9}
-SELECT_S = {"tt": 1.55e-9, "ss_cold": 2.25e-9, "ff_hot": 1.15e-9}
+SELECT_S = {"tt": 1.26e-9, "ss_cold": 1.94e-9, "ff_hot": 0.87e-9}
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "rdac_merged.spice")
 
 
