@@ -10,6 +10,9 @@ from measure import calibration, raw, stage
 CONVERSIONS = 30
 INPUT = 0.1
 
+# the supply ramp of benches/startup.sp (its tramp)
+RAMP_S = 100e-9
+
 # 0.49 mV input-referred, times the stage gain of 8
 TOLERANCE = 0.49e-3 * calibration.GAIN
 FINAL = 5
@@ -69,13 +72,19 @@ def figures(records, conversions=CONVERSIONS):
     return {"settle_cycles": cycles, "residue_error_mv": error * 1e3}
 
 
-def measure(data, vdd):
-    return figures(stage.conversions(data, vdd))
+def measure(data, vdd, fs_msps):
+    """Figures of the conversions from the first clock tick after the supply ramp.
+
+    The drivers' outputs follow the supply as it rises, and an edge they make
+    then is no conversion.
+    """
+    first = stage.tick_time(0, 0, fs_msps, RAMP_S)
+    return figures([record for record in stage.conversions(data, vdd) if record["start"] > first])
 
 
 def main():
     vdd = stage.supply()
-    stage.report(measure(raw.read(stage.run_file("startup.raw")), vdd))
+    stage.report(measure(raw.read(stage.run_file("startup.raw")), vdd, stage.sample_rate()))
 
 
 if __name__ == "__main__":

@@ -194,9 +194,25 @@ def test_dead_latched_or_stuck_stages_fail():
             startup.figures(records)
 
 
+def timed(records, fs=20):
+    """The records with conversion k starting at tick 7 of clock conversion k after the ramp."""
+    return [dict(record, start=stage.tick_time(index, 7, fs, startup.RAMP_S))
+            for index, record in enumerate(records)]
+
+
 def test_startup_run_has_no_warmup(monkeypatch):
-    monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip=0: powered_up(0.05)[skip:])
-    assert startup.measure({}, VDD)["settle_cycles"] == 3
+    monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip=0: timed(powered_up(0.05))[skip:])
+    assert startup.measure({}, VDD, 20)["settle_cycles"] == 3
+
+
+def test_startup_drops_an_edge_made_while_the_supply_rises(monkeypatch):
+    ramp = [dict(input=0.1, span=0.5, code=0, residue=0.0, start=0.5 * startup.RAMP_S)]
+    monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip=0: ramp + timed(powered_up(0.05)))
+    assert startup.measure({}, VDD, 20)["settle_cycles"] == 3
+    late = [dict(input=0.1, span=0.5, code=9, residue=0.05, start=stage.tick_time(30, 7, 20, startup.RAMP_S))]
+    monkeypatch.setattr(stage, "conversions", lambda data, vdd, skip=0: timed(powered_up(0.05)) + late)
+    with pytest.raises(stage.MeasureError):
+        startup.measure({}, VDD, 20)
 
 
 def test_startup_refuses_a_wrong_count():
