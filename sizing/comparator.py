@@ -26,6 +26,7 @@ MODELS = os.path.join(PDK, "libs.tech", "ngspice")
 WORK = os.path.join(ROOT, "build", "work", "comparator")
 COMPARATOR = os.path.join(ROOT, "circuit", "comparator.spice")
 SUBADC = os.path.join(ROOT, "circuit", "subadc.spice")
+HOLD_LINE = os.path.join(ROOT, "circuit", "hold_line.spice")
 
 CORNERS = {
     "tt":      dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.2,  temp=27,  table="tt"),
@@ -99,16 +100,14 @@ def sizes():
                       + 2 * (avt_p * latch_referral_p) ** 2 / 1.56)
     print("Expected offset sigma from Vt alone: %.2f mV" % total)
 
-    # compensation and isolation
+    # compensation and hold switches
     print("\nCompensation devices: half the input channel -> W %.2f um, L %.1f um" % (input_w / 2, input_l))
-    isolation_ohm, width = 10e3, 0.5
-    end_ohm = 2 * 35e-6 / (width * 1e-6)
-    length = (isolation_ohm - end_ohm) * (width + 0.006) / 260.0
-    print("Reference isolation: %.0f kOhm rppd, w %.1f um -> l %.2f um (260 Ohm/sq, %.0f Ohm of heads)"
-          % (isolation_ohm / 1e3, width, length, end_ohm))
-    per_comparator = 0.8e-12 / 15
-    print("Local reference capacitor: X share %.0f fF, set to 64 fF (6.5 um square cap_cmim) on the sub-ADC bench"
-          % (per_comparator * 1e15))
+    held = cgg * 1.5 + 5
+    print("Held node: input gate %.0f fF, half of it again in the compensation device, 5 fF of"
+          " neutralization and wire -> about %.0f fF" % (cgg, held))
+    print("Hold switch for 0.2 ns at ss_cold: under %.1f kOhm -> NMOS 2 um, PMOS 4 um, bulks on the supplies"
+          " (a 15/30 um gate on the supplies measures 368 Ohm worst at ss_cold with a 1.2 VDD gate,"
+          " so 2/4 um about 2.8 kOhm)" % (0.2e-9 / (held * 1e-15) / 1e3))
     print("Integration capacitors: 30 fF (4.4 um square cap_cmim) hold dp near 1.5 V at ff_hot")
 
     tail_current = at_vgs("nmos", "tt", 0.13, 0.2, 1.2, "id_ua_per_um")
@@ -128,7 +127,7 @@ def header(corner, seed=None, netlist=COMPARATOR, parent=False):
              f".lib cornerCAP.lib {setting['cap']}",
              f".include {netlist}"]
     if parent:
-        lines.append(f".include {SUBADC}")
+        lines += [f".include {HOLD_LINE}", f".include {SUBADC}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}",
@@ -208,7 +207,7 @@ rtp tp0 tp 200
 rtn tn0 tn 200
 vst st 0 pulse(0 {vdd} {STROBE_AT} 50p 50p 4n {period})
 rst st strobe 20
-xdut xp xn tp tn strobe outp outn vdd vss comparator
+xdut xp xn tp tn vdd vss strobe outp outn vdd vss comparator
 cop outp 0 {LOAD}
 con outn 0 {LOAD}
 """
@@ -306,7 +305,7 @@ vxn xn 0 0.6
 vtp tp 0 0.6
 vtn tn 0 0.6
 vst strobe 0 {level}
-xdut xp xn tp tn strobe outp outn vdd vss comparator
+xdut xp xn tp tn vdd vss strobe outp outn vdd vss comparator
 cop outp 0 {LOAD}
 con outn 0 {LOAD}
 .control
@@ -326,7 +325,7 @@ vtp tp 0 0.6
 vtn tn 0 0.6
 vst st 0 pulse(0 {vdd} 1n 50p 50p 4n 10n)
 rst st strobe 1
-xdut xp xn tp tn strobe outp outn vdd vss comparator
+xdut xp xn tp tn vdd vss strobe outp outn vdd vss comparator
 cop outp 0 {LOAD}
 con outn 0 {LOAD}
 .control
@@ -395,17 +394,22 @@ def ladder():
 
 
 def subadc_bench(corner, seed=None, netlist=COMPARATOR, period=None):
-    """Sub-ADC on a real ladder, X held on 0.8 pF a side after a switch opens."""
+    """Sub-ADC on a real ladder, X held on 0.8 pF a side after a switch opens.
+
+    The hold line falls 100 ps before the switch opens, as in the stage.
+    """
     vdd = CORNERS[corner]["vdd"]
-    ports = "xp xn " + " ".join(f"t{k}" for k in range(1, 16)) + " strobe " + \
+    ports = "xp xn " + " ".join(f"t{k}" for k in range(1, 16)) + " hold strobe " + \
         " ".join(f"p{k}" for k in range(1, 16)) + " " + " ".join(f"n{k}" for k in range(1, 16)) + " vdd vss"
     loads = "\n".join(f"cp{k} p{k} 0 {LOAD}\ncn{k} n{k} 0 {LOAD}" for k in range(1, 16))
     if period is None:
         switch = f"pulse({vdd} 0 0.8n 20p 20p 10n 20n)"
+        hold = f"pulse({vdd} 0 0.7n 20p 20p 10.1n 20n)"
         strobe = f"pulse(0 {vdd} {STROBE_AT} 50p 50p 20n 40n)"
     else:
         tick = period / 16
         switch = f"pulse({vdd} 0 {7 * tick} 50p 50p {9 * tick - 50e-12} {period})"
+        hold = f"pulse({vdd} 0 {7 * tick - 100e-12} 50p 50p {9 * tick + 50e-12} {period})"
         strobe = f"pulse(0 {vdd} {7.5 * tick} 50p 50p {8.5 * tick - 50e-12} {period})"
     return header(corner, seed, netlist, parent=True) + ladder() + f"""
 vctl ctl 0 0
@@ -421,6 +425,7 @@ cxp xp 0 {X_CAP}
 cxn xn 0 {X_CAP}
 vst st 0 {strobe}
 rst st strobe 10
+vhd hold 0 {hold}
 xsub {ports} subadc
 {loads}
 """
