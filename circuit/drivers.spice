@@ -48,10 +48,14 @@ xs8  s7       s8      vdd vss drivers_inv wn=1u   wp=2u
 xs9  s8       ph1s_b  vdd vss drivers_inv wn=2u   wp=4u
 xs10 ph1s_b   ph1s    vdd vss drivers_inv wn=2u   wp=4u
 
-* hold phase, between the two: X is stiff while the hold switches inject, and
-* the copies are taken within 100 ps of the charge on Cs
-xh1  ph1h_in  h1      vdd vss drivers_inv wn=2u   wp=4u
-xh2  h1       ph1h    vdd vss drivers_inv wn=4u   wp=8u    $ hold line driver, 50 fF
+* hold phase, between the two: X is stiff while the hold switches inject. The
+* copies of X lag X by their switch's time constant, 0.1 to 0.18 ns, so the
+* hold trails the top plates by about as much and the copies come out near the
+* charge on Cs.
+xh1  ph1h_in  h1      vdd vss drivers_inv wn=1u   wp=2u
+xh2  h1       h2      vdd vss drivers_inv wn=1u   wp=2u
+xh3  h2       h3      vdd vss drivers_inv wn=2u   wp=4u
+xh4  h3       ph1h    vdd vss drivers_inv wn=4u   wp=8u    $ hold line driver, 50 fF
 
 * calibration timing, two stages behind PH1H
 xc1  ph1h     c1      vdd vss drivers_inv wn=1u   wp=2u   l=0.3u

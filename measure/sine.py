@@ -17,16 +17,27 @@ HELD_N = "v(xdut.xana.xadc.xcmp8.inn)"
 
 
 def figures(records, aperture, lag, gaps):
+    """Figures of the sine run.
+
+    The held lag counts only conversions within one threshold step of
+    comparator 8's threshold, where that comparator's decision matters; there
+    its held references and its held X sit at the same level and take the same
+    switch charge, while further out the copy of X carries switch charge that
+    its own references match and no threshold sees.
+    """
     inputs = np.array([record["input"] for record in records])
     codes = np.array([record["code"] for record in records])
     spans = np.array([record["span"] for record in records])
     residues = np.array([record["residue"] for record in records])
     distance = np.abs(inputs - stage.dac_level(codes, spans))
+    near = np.abs(inputs) < spans / 8
+    if not near.any():
+        raise stage.MeasureError("no conversion lies within one threshold step of comparator 8's threshold")
     return {
         "code_distance_mv": float(distance.max()) * 1e3,
         "residue_peak_mv": float(np.abs(residues).max()) * 1e3,
         "aperture_ps": float(aperture.max()) * 1e12,
-        "held_lag_mv": float(np.abs(lag).max()) * 1e3,
+        "held_lag_mv": float(np.abs(np.asarray(lag)[near]).max()) * 1e3,
         "hold_lead_ps": float(np.min(gaps[:, 0])) * 1e12,
         "phase_gap_ps": float(np.min(gaps[:, 1:])) * 1e12,
     }

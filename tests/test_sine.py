@@ -42,12 +42,12 @@ def records_of(rows):
 
 
 def test_figures_take_the_worst_of_each_in_either_order():
-    # code 9 lies 14.6875 mV under 0.1 V; code 2 lies 87.1875 mV over -0.4 V
-    rows = [(0.1, 9, 0.12), (-0.4, 2, -0.31)]
+    # code 9 lies 35.3 mV under 0.05 V; code 2 lies 87.1875 mV over -0.4 V
+    rows = [(0.05, 9, 0.12), (-0.04, 7, -0.31), (-0.4, 2, 0.05)]
+    gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12], [30e-12, 200e-12, 1e-9]])
     for order in (slice(None), slice(None, None, -1)):
-        gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12]])
-        result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12])[order],
-                              np.array([2e-3, -5e-3])[order], gaps[order])
+        result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12, 10e-12])[order],
+                              np.array([2e-3, -5e-3, 40e-3])[order], gaps[order])
         assert result["code_distance_mv"] == pytest.approx(87.1875)
         assert result["residue_peak_mv"] == pytest.approx(310)
         assert result["aperture_ps"] == pytest.approx(50)
@@ -57,9 +57,9 @@ def test_figures_take_the_worst_of_each_in_either_order():
 
 
 def test_figures_use_each_conversions_span():
-    records = records_of([(0.1, 9, 0.0)])
+    records = records_of([(0.05, 9, 0.0)])
     records[0]["span"] = 0.5
-    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros((1, 3)))["code_distance_mv"] == pytest.approx(6.25)
+    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros((1, 3)))["code_distance_mv"] == pytest.approx(43.75)
 
 
 # ------------------------------------------------------------------------------
@@ -188,3 +188,15 @@ def test_phase_gap_needs_every_edge():
     del data[sine.HOLD_LINE]
     with pytest.raises(raw.RawError):
         sine.phase_gaps(data, VDD, records)
+
+
+def test_held_lag_counts_only_inputs_near_the_middle_threshold():
+    # span 0.455 V: one threshold step is 56.875 mV
+    records = records_of([(0.05, 9, 0.0), (0.06, 9, 0.0), (-0.3, 3, 0.0)])
+    gaps = np.zeros((3, 3))
+    result = sine.figures(records, np.zeros(3), np.array([2e-3, 9e-3, 20e-3]), gaps)
+    assert result["held_lag_mv"] == pytest.approx(2)
+    result = sine.figures(records, np.zeros(3), np.array([-4e-3, 9e-3, 20e-3]), gaps)
+    assert result["held_lag_mv"] == pytest.approx(4)
+    with pytest.raises(stage.MeasureError):
+        sine.figures(records[1:], np.zeros(2), np.zeros(2), np.zeros((2, 3)))
