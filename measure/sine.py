@@ -9,32 +9,35 @@ from measure import raw, stage, waveform
 
 CONVERSIONS = 100
 
-# the NMOS gate line of the hold switches
+# the NMOS gate line of the hold switches, and comparator 8's held copy of X,
+# which stands for all fifteen
 HOLD_LINE = "v(xdut.xana.xadc.hg)"
-COMPARATORS = 15
+HELD_P = "v(xdut.xana.xadc.xcmp8.inp)"
+HELD_N = "v(xdut.xana.xadc.xcmp8.inn)"
 
 
-def held(k, node):
-    """A held node of comparator k: inp, inn, refp_local or refn_local."""
-    return f"v(xdut.xana.xadc.xcmp{k}.{node})"
+def figures(records, aperture, lag, gaps):
+    """Figures of the sine run.
 
-
-def tap(k):
-    return f"v(xdut.xana.t{k})"
-
-
-def figures(records, aperture, held, gaps):
-    """Figures of the sine run; held holds each conversion's held error (held_errors)."""
+    The held lag counts only conversions within half a threshold step of
+    comparator 8's threshold, where that comparator is the one that decides; there
+    its held references and its held X sit at the same level and take the same
+    switch charge, while further out the copy of X carries switch charge that
+    its own references match and no threshold sees.
+    """
     inputs = np.array([record["input"] for record in records])
     codes = np.array([record["code"] for record in records])
     spans = np.array([record["span"] for record in records])
     residues = np.array([record["residue"] for record in records])
     distance = np.abs(inputs - stage.dac_level(codes, spans))
+    near = np.abs(inputs) < spans / 16
+    if not near.any():
+        raise stage.MeasureError("no conversion lies within half a threshold step of comparator 8's threshold")
     return {
         "code_distance_mv": float(distance.max()) * 1e3,
         "residue_peak_mv": float(np.abs(residues).max()) * 1e3,
         "aperture_ps": float(aperture.max()) * 1e12,
-        "held_error_mv": float(np.abs(held).max()) * 1e3,
+        "held_lag_mv": float(np.abs(np.asarray(lag)[near]).max()) * 1e3,
         "hold_lead_ps": float(np.min(gaps[:, 0])) * 1e12,
         "phase_gap_ps": float(np.min(gaps[:, 1:])) * 1e12,
     }
@@ -89,40 +92,26 @@ def phase_gaps(data, vdd, records):
     return np.array(gaps)
 
 
-def held_errors(data, vdd, records):
-    """Error of the deciding comparator's held inputs against the charge on Cs, one a record.
-
-    The deciding comparator k is the one whose threshold, tap k - tap 16-k where
-    PH1E falls, lies nearest the sampled input. Where the hold line falls it
-    sees (held X_p - held X_n) - (held tap k - held tap 16-k); where PH1E falls,
-    when Cs took its charge, it should see (X_p - X_n) - (tap k - tap 16-k).
-    The error is the first minus the second, so switch charge that its held
-    references match cancels, and the copies' lag and any uneven charge remain.
-    """
+def held_lags(data, vdd, records):
+    """Differential held copy of X where the hold line falls minus differential X where PH1E falls."""
     time = raw.vector(data, "time")
     joined = waveform.crossings(time, raw.vector(data, HOLD_LINE), vdd / 2, "fall")
+    held = raw.vector(data, HELD_P) - raw.vector(data, HELD_N)
     x = raw.vector(data, "v(xdut.xana.xp)") - raw.vector(data, "v(xdut.xana.xn)")
-    taps = np.array([raw.vector(data, tap(k)) for k in range(1, COMPARATORS + 1)])
-    errors = []
+    lags = []
     for record in records:
         inside = joined[(joined > record["start"]) & (joined < record["end"])]
         if inside.size != 1:
             raise stage.MeasureError(f"{inside.size} hold line falls in the conversion at {record['start']:.4e} s")
-        levels = np.array([waveform.sample(time, row, record["start"])[0] for row in taps])
-        thresholds = levels - levels[::-1]
-        sampled = waveform.sample(time, x, record["start"])[0]
-        k = int(np.argmin(np.abs(sampled - thresholds))) + 1
-        seen = [waveform.sample(time, raw.vector(data, held(k, node)), inside[0])[0]
-                for node in ("inp", "inn", "refp_local", "refn_local")]
-        errors.append((seen[0] - seen[1]) - (seen[2] - seen[3]) - (sampled - thresholds[k - 1]))
-    return np.array(errors)
+        lags.append(waveform.sample(time, held, inside[0])[0] - waveform.sample(time, x, record["start"])[0])
+    return np.array(lags)
 
 
 def measure(data, vdd, conversions=CONVERSIONS, warmup=stage.WARMUP):
     records = stage.conversions(data, vdd, skip=warmup)
     if len(records) != conversions:
         raise stage.MeasureError(f"{len(records)} conversions, {conversions} expected")
-    return figures(records, apertures(data, vdd), held_errors(data, vdd, records), phase_gaps(data, vdd, records))
+    return figures(records, apertures(data, vdd), held_lags(data, vdd, records), phase_gaps(data, vdd, records))
 
 
 def main():

@@ -42,8 +42,9 @@ def records_of(rows):
 
 
 def test_figures_take_the_worst_of_each_in_either_order():
-    # code 9 lies 35.3 mV under 0.05 V; code 2 lies 87.1875 mV over -0.4 V
-    rows = [(0.05, 9, 0.12), (-0.04, 7, -0.31), (-0.4, 2, 0.05)]
+    # code 9 lies 65.3125 mV over 0.02 V; code 2 lies 87.1875 mV over -0.4 V;
+    # the first two inputs lie within half a threshold step of zero
+    rows = [(0.02, 9, 0.12), (-0.025, 7, -0.31), (-0.4, 2, 0.05)]
     gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12], [30e-12, 200e-12, 1e-9]])
     for order in (slice(None), slice(None, None, -1)):
         result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12, 10e-12])[order],
@@ -51,15 +52,15 @@ def test_figures_take_the_worst_of_each_in_either_order():
         assert result["code_distance_mv"] == pytest.approx(87.1875)
         assert result["residue_peak_mv"] == pytest.approx(310)
         assert result["aperture_ps"] == pytest.approx(50)
-        assert result["held_error_mv"] == pytest.approx(40)
+        assert result["held_lag_mv"] == pytest.approx(5)
         assert result["hold_lead_ps"] == pytest.approx(-10)
         assert result["phase_gap_ps"] == pytest.approx(120)
 
 
 def test_figures_use_each_conversions_span():
-    records = records_of([(0.05, 9, 0.0)])
+    records = records_of([(0.02, 9, 0.0)])
     records[0]["span"] = 0.5
-    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros((1, 3)))["code_distance_mv"] == pytest.approx(43.75)
+    assert sine.figures(records, np.zeros(1), np.zeros(1), np.zeros((1, 3)))["code_distance_mv"] == pytest.approx(73.75)
 
 
 # ------------------------------------------------------------------------------
@@ -89,75 +90,43 @@ def test_aperture_without_a_sampler_edge_fails():
 
 
 # ------------------------------------------------------------------------------
-# Held error
+# Bus lag
 # ------------------------------------------------------------------------------
 
-SPAN = 0.455
+def held_run(joined_at=(24e-9, 24e-9)):
+    """Two conversions; X and its held copy ramp at their own rates, PH1E falls at 22 ns."""
+    time = np.arange(0, 2 * PERIOD, 5e-12)
+    sampled = [PERIOD * n + 22e-9 for n in range(2)]
+    joined = [PERIOD * n + offset for n, offset in enumerate(joined_at)]
+    x = 0.05 + 2e6 * time
+    held = -0.02 + 5e6 * time
+    data = {"time": time,
+            sine.HOLD_LINE: pwl(time, falls(joined)),
+            "v(xdut.xana.xp)": 0.6 + x / 2, "v(xdut.xana.xn)": 0.6 - x / 2,
+            sine.HELD_P: 0.6 + held / 2, sine.HELD_N: 0.6 - held / 2}
+    records = [dict(start=edge + EDGE / 2, end=edge + 27e-9) for edge in sampled]
+    expected = [(-0.02 + 5e6 * (at + EDGE / 2)) - (0.05 + 2e6 * (edge + EDGE / 2))
+                for at, edge in zip(joined, sampled)]
+    return data, records, expected
 
 
-def tap_level(k):
-    return 0.6 - SPAN / 2 + k * SPAN / 16
+def test_held_lag_compares_the_copy_at_ph1h_with_x_at_ph1e():
+    data, records, expected = held_run()
+    assert sine.held_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
+    data, records, expected = held_run(joined_at=(23e-9, 25e-9))
+    assert sine.held_lags(data, VDD, records) == pytest.approx(expected, abs=1e-9)
 
 
-def held_run(rows):
-    """One conversion a row of (sampled input, comparator, held X, held references).
-
-    PH1E falls at 22 ns of each 50 ns period and the hold line at 22.2 ns. X
-    holds the sampled input from 20 ns; every comparator holds zero except the
-    row's, which holds the given differential X and references.
-    """
-    time = np.arange(0, len(rows) * PERIOD, 10e-12)
-    data = {"time": time}
-    for k in range(1, 16):
-        data[sine.tap(k)] = np.full(time.size, tap_level(k))
-        for node in ("inp", "inn", "refp_local", "refn_local"):
-            data[sine.held(k, node)] = np.full(time.size, 0.6)
-    x = np.zeros(time.size)
-    hold = []
-    records = []
-    for n, (sampled, k, held_x, held_refs) in enumerate(rows):
-        base = PERIOD * n
-        inside = (time >= base) & (time < base + PERIOD)
-        x = np.where(inside & (time >= base + 20e-9), sampled, x)
-        after = inside & (time >= base + 22.1e-9)
-        for node, value in (("inp", held_x / 2), ("inn", -held_x / 2),
-                            ("refp_local", held_refs / 2), ("refn_local", -held_refs / 2)):
-            data[sine.held(k, node)] = np.where(after, 0.6 + value, data[sine.held(k, node)])
-        hold.append(base + 22.2e-9)
-        records.append(dict(start=base + 22e-9, end=base + 47e-9))
-    data["v(xdut.xana.xp)"] = 0.6 + x / 2
-    data["v(xdut.xana.xn)"] = 0.6 - x / 2
-    data[sine.HOLD_LINE] = pwl(time, falls(hold))
-    return data, records
-
-
-def test_held_error_of_the_deciding_comparator():
-    threshold_9 = tap_level(9) - tap_level(7)
-    rows = [(0.060, 9, 0.062, threshold_9 + 0.000125),
-            (-0.2, 4, -0.2, tap_level(4) - tap_level(12) - 0.004)]
-    data, records = held_run(rows)
-    found = sine.held_errors(data, VDD, records)
-    assert found == pytest.approx([(0.062 - threshold_9 - 0.000125) - (0.060 - threshold_9), 0.004], abs=1e-9)
-
-
-def test_held_error_sees_a_swapped_reference():
-    threshold_9 = tap_level(9) - tap_level(7)
-    # comparator 9 holding its taps the wrong way round
-    data, records = held_run([(0.058, 9, 0.058, -threshold_9)])
-    assert sine.held_errors(data, VDD, records)[0] == pytest.approx(2 * threshold_9, abs=1e-9)
-
-
-def test_held_error_needs_one_hold_a_conversion_and_every_vector():
-    data, records = held_run([(0.06, 9, 0.06, tap_level(9) - tap_level(7))])
+def test_held_lag_needs_one_ph1h_fall_a_conversion():
+    data, records, _ = held_run()
     with pytest.raises(stage.MeasureError):
-        sine.held_errors(dict(data, **{sine.HOLD_LINE: np.zeros(data["time"].size)}), VDD, records)
-    del data[sine.held(9, "refn_local")]
+        sine.held_lags(dict(data, **{sine.HOLD_LINE: np.zeros(data["time"].size)}), VDD, records)
+    twice = np.maximum(data[sine.HOLD_LINE], pwl(data["time"], falls([30e-9], rise_at=28e-9)))
+    with pytest.raises(stage.MeasureError):
+        sine.held_lags(dict(data, **{sine.HOLD_LINE: twice}), VDD, records)
+    del data[sine.HELD_N]
     with pytest.raises(raw.RawError):
-        sine.held_errors(data, VDD, records)
-    data, records = held_run([(0.06, 9, 0.06, tap_level(9) - tap_level(7))])
-    del data[sine.tap(3)]
-    with pytest.raises(raw.RawError):
-        sine.held_errors(data, VDD, records)
+        sine.held_lags(data, VDD, records)
 
 
 def test_sine_run_must_hold_its_conversions(monkeypatch):
@@ -222,3 +191,13 @@ def test_phase_gap_needs_every_edge():
         sine.phase_gaps(data, VDD, records)
 
 
+def test_held_lag_counts_only_inputs_near_the_middle_threshold():
+    # span 0.455 V: half a threshold step is 28.4375 mV
+    records = records_of([(0.02, 8, 0.0), (0.03, 9, 0.0), (-0.3, 3, 0.0)])
+    gaps = np.zeros((3, 3))
+    result = sine.figures(records, np.zeros(3), np.array([2e-3, 9e-3, 20e-3]), gaps)
+    assert result["held_lag_mv"] == pytest.approx(2)
+    result = sine.figures(records, np.zeros(3), np.array([-4e-3, 9e-3, 20e-3]), gaps)
+    assert result["held_lag_mv"] == pytest.approx(4)
+    with pytest.raises(stage.MeasureError):
+        sine.figures(records[1:], np.zeros(2), np.zeros(2), np.zeros((2, 3)))
