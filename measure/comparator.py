@@ -35,6 +35,14 @@ REACH = 0.15
 MAX_PROBES = 16
 MAX_CYCLES = 100
 MAX_UNDECIDED = 3
+# Groups of comparators probed at once, each group on its own X pair. With five
+# groups (schematic, tt, mismatch samples 1 and 2) a sample took 13 or 14 probe
+# cycles in place of 51 or 52, but the thresholds moved outwards by up to
+# 2.4 mV against those on one X pair, beyond the 1 mV resolution. Each
+# comparator's copy of X depends on what loads X as the hold line falls (top
+# plates, tap gates, the other comparators' hold switches), and a group's X
+# pair lacks most of it, so one group is the default.
+GROUPS = 1
 # Cycles at zero input after the operating point. The thresholds after one
 # agreed within 1 mV with those after six (tt), since the top plates are reset
 # every cycle whatever the common-mode loop holds.
@@ -220,9 +228,15 @@ class Threshold:
         return side, count
 
     def slow(self):
-        """True where the last two probes aimed here left more than half of a wide bracket."""
+        """True where the last two probes aimed here left more than half of a wide bracket.
+
+        A bracket wider than the law's span is left to the law and the push:
+        its far side comes from a probe aimed at another comparator of the
+        group, a ladder step or more away, and halving it would take as many
+        probes as the steps it spans.
+        """
         low, high = self.bracket()
-        if len(self.targets) < 3 or high - low <= 4 * WIDEST:
+        if len(self.targets) < 3 or high - low <= 4 * WIDEST or high - low > 2 * LAW_SPAN:
             return False
         before = self.targets[-2]
         before_low, before_high = self.bracket(before)
@@ -375,6 +389,110 @@ def worst_mv(errors):
 
 
 # ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+def groups(count=GROUPS):
+    """Comparators of each group, interleaved along the ladder: g, g + count, g + 2 count, ..."""
+    if not 1 <= count <= COMPARATORS:
+        raise MeasureError(f"{count} groups of {COMPARATORS} comparators")
+    return [list(range(first, COMPARATORS + 1, count)) for first in range(1, count + 1)]
+
+
+def check_groups(members):
+    """Refuse groups that leave out a comparator, hold one twice or are empty."""
+    flat = [k for group in members for k in group]
+    if any(not group for group in members) or sorted(flat) != list(range(1, COMPARATORS + 1)):
+        raise MeasureError(f"the groups {members} do not hold each of the {COMPARATORS} comparators once")
+
+
+def search_order(group):
+    """Members of a group upwards from mid-ladder, then downwards."""
+    middle = (COMPARATORS + 1) // 2
+    return sorted(k for k in group if k >= middle) + sorted((k for k in group if k < middle), reverse=True)
+
+
+def suffix(group):
+    """Node and instance suffix of a group: none for the first, whose X is the product's."""
+    return "" if group == 0 else f"_{group + 1}"
+
+
+def x_nodes(group):
+    return f"xp{suffix(group)}", f"xn{suffix(group)}"
+
+
+def _statements(text):
+    """Statements of a netlist as lists of line numbers, continuation lines joined to theirs."""
+    statements = []
+    for number, line in enumerate(text.splitlines()):
+        if line.startswith("+") and statements:
+            statements[-1].append(number)
+        else:
+            statements.append([number])
+    return statements
+
+
+def grouped_subadc(text, members, name="subadc_groups"):
+    """The product's sub-ADC netlist with each comparator on its group's X pair.
+
+    Every line but the subcircuit's header and end and the X nodes of the
+    comparator instances is kept as written, so the bench follows the product.
+    The first group keeps xp and xn, and with them the X wire estimates.
+    """
+    check_groups(members)
+    group_of = {k: group for group, ks in enumerate(members) for k in ks}
+    lines = text.splitlines()
+    header = end = None
+    found = {}
+    for numbers in _statements(text):
+        tokens = " ".join(lines[n].lstrip("+").split(" $")[0] for n in numbers).split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == "subadc":
+            header = numbers
+            ports = tokens[2:]
+        elif tokens[0].lower() == ".ends" and header is not None and end is None:
+            end = numbers[0]
+        elif tokens[0].lower().startswith("x") and header is not None and end is None:
+            model = [token for token in tokens[1:] if "=" not in token][-1]
+            if model.lower() != "comparator":
+                continue
+            index = re.fullmatch(r"xcmp(\d+)", tokens[0].lower())
+            if not index or int(index.group(1)) in found:
+                raise MeasureError(f"comparator instance {tokens[0]} is unnumbered or repeated")
+            found[int(index.group(1))] = numbers[0]
+    if header is None or end is None:
+        raise MeasureError("the sub-ADC netlist has no subckt subadc with its end")
+    if sorted(found) != list(range(1, COMPARATORS + 1)):
+        raise MeasureError(f"the sub-ADC holds comparators {sorted(found)}, not 1 to {COMPARATORS}")
+    if ports[:2] != ["xp", "xn"]:
+        raise MeasureError(f"the sub-ADC's first ports are {ports[:2]}, not xp and xn")
+
+    extra = " ".join(node for group in range(1, len(members)) for node in x_nodes(group))
+    first, count = re.subn(r"^(\.subckt\s+)subadc(\s+xp\s+xn)(?=\s)", rf"\g<1>{name}\g<2>{' ' if extra else ''}{extra}",
+                           lines[header[0]], flags=re.I)
+    if count != 1:
+        raise MeasureError("the sub-ADC's header does not open with its name, xp and xn on one line")
+
+    at_line = {number: k for k, number in found.items()}
+    out = []
+    for number, line in enumerate(lines):
+        if number == header[0]:
+            out.append(first)
+        elif number == end:
+            out.append(f".ends {name}")
+        elif number in at_line:
+            positive, negative = x_nodes(group_of[at_line[number]])
+            line, count = re.subn(r"^(\S+\s+)xp(\s+)xn(?=\s)", rf"\g<1>{positive}\g<2>{negative}", line)
+            if count != 1:
+                raise MeasureError(f"comparator {at_line[number]} does not start with xp and xn on its first line")
+            out.append(line)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
@@ -384,70 +502,88 @@ def timing(fs_msps):
     return tick, START_TICKS * tick, CYCLE_TICKS * tick
 
 
-def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_input, amplifier=False, selects=False):
-    """The stage around the comparators up to their decision, with a DC input set each cycle.
+def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_inputs, members, subadc=None):
+    """The stage around the comparators up to their decision, one X pair a group, each with its DC input.
 
-    The comparators copy X before the samplers open and before PH2, so the
-    OTA, which starts with PH2, and the selects, which follow the decision, are
+    Each group has its own input sources, samplers, MDAC capacitors and
+    output loads, on the one driver bank, hold line, ladder and supplies. The
+    comparators copy X before the samplers open and before PH2, so the OTA,
+    which starts with PH2, and the selects, which follow the decision, are
     left out: with them the thresholds of mismatch samples 1 and 2 at tt moved
-    by at most 0.9 mV, within the 0.95 mV brackets. amplifier and selects add
-    them for that comparison. Both come after every other cell, so that the
-    others draw the same mismatch.
+    by at most 0.9 mV, within the 0.95 mV brackets (one group).
+
+    With five groups the PH1E driver carries five MDAC cores and opens the
+    top plates about 0.18 ns later, after the hold line has fallen. A copy of
+    the PH1 and PH1E drivers for each group keeps the stage's order, but then
+    the thresholds moved outwards by up to 8 mV at tt in place of 2.4 mV.
     """
+    check_groups(members)
+    if len(first_inputs) != len(members):
+        raise MeasureError(f"{len(first_inputs)} inputs for {len(members)} groups")
+    with open(subadc or os.path.join(ROOT, "circuit", "subadc.spice")) as handle:
+        subadc_text = grouped_subadc(handle.read(), members)
     tick, start, cycle = timing(fs_msps)
     strobe_at = start + (SAMPLE_TICKS + GAP_TICKS) * tick
     taps = " ".join(f"t{k}" for k in range(1, 16))
     positive = " ".join(f"p{k}" for k in range(1, 16))
     negative = " ".join(f"n{k}" for k in range(1, 16))
-    parents = f".include {ROOT}/circuit/subadc.spice"
-    bias = ph2 = ""
-    core = "xcore  xp xn tp tn outp outn vrefp ph1 ph1_b ph1e ph1e_b vdd 0 mdac_core"
-    if amplifier:
-        parents += f"\n.include {ROOT}/circuit/mdac.spice"
-        bias = "ibias  vdd      ibias 20u"
-        width = (DECIDE_TICKS - GAP_TICKS) * tick - EDGE
-        ph2 = f"pulse(0 {vdd} {strobe_at:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {cycle:.6e})"
-        core = "xamp   xp xn outp outn vrefp t8 ibias ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd 0 mdac"
     gates = " ".join(["0"] * 16 + ["vdd"] * 16)
-    bank = ""
-    if selects:
-        gates = " ".join(f"g{k}" for k in range(16)) + " " + " ".join(f"gb{k}" for k in range(16))
-        bank = f"xsel   0 {' '.join(['0'] * 16)} {gates} vdd 0 selects"
+    x_all = " ".join(node for group in range(len(members)) for node in x_nodes(group))
+
+    sources = []
+    for group, value in enumerate(first_inputs):
+        s = suffix(group)
+        sources += [f"{'vinp' + s:<8}{'inp' + s + '_src':<11}0  dc {vcm + value / 2:.9f}",
+                    f"{'vinn' + s:<8}{'inn' + s + '_src':<11}0  dc {vcm - value / 2:.9f}",
+                    f"{'rinp' + s:<8}{'inp' + s + '_src':<11}inp{s} 50",
+                    f"{'rinn' + s:<8}{'inn' + s + '_src':<11}inn{s} 50"]
+
+    def pair(group):
+        s = suffix(group)
+        return [f"{'xsmpp' + s:<10}inp{s} xp{s} ph1s ph1s_b vdd 0 bootstrap_switch",
+                f"{'xsmpn' + s:<10}inn{s} xn{s} ph1s ph1s_b vdd 0 bootstrap_switch"]
+
+    def core(group):
+        s = suffix(group)
+        return [f"{'xloadp' + s:<10}outp{s} 0 cap_cmim w=16.3u l=16.3u",
+                f"{'xloadn' + s:<10}outn{s} 0 cap_cmim w=16.3u l=16.3u",
+                f"{'xcore' + s:<10}xp{s} xn{s} tp{s} tn{s} outp{s} outn{s} vrefp ph1 ph1_b ph1e ph1e_b vdd 0 mdac_core"]
+
+    others = [line for group in range(1, len(members)) for line in pair(group) + core(group)]
+    if others:
+        # Their cells come after all the others, so that those draw the same
+        # mismatch as with one X pair.
+        others = ["", "* other groups' X pairs"] + others
+    nl = "\n"
     return f"""Comparator thresholds of the stage, probed cycle by cycle
 .include {header}
 .include {netlist}
-{parents}
 
+{subadc_text}
 * supplies and references as around the stage
-vdd    vdd      0  {vdd}
-vrefp  refp_src 0  {vrefp}
-vrefn  refn_src 0  {vrefn}
-rrefp  refp_src vrefp 20
-rrefn  refn_src vrefn 20
-{bias}
+vdd    vdd       0  {vdd}
+vrefp  refp_src  0  {vrefp}
+vrefn  refn_src  0  {vrefn}
+rrefp  refp_src  vrefp 20
+rrefn  refn_src  vrefn 20
 
-* input through 50 Ohm, altered between cycles
-vinp   inp_src  0  dc {vcm + first_input / 2:.9f}
-vinn   inn_src  0  dc {vcm - first_input / 2:.9f}
-rinp   inp_src  inp 50
-rinn   inn_src  inn 50
+* inputs through 50 Ohm, altered between cycles
+{nl.join(sources)}
 
 * controller levels: PH1S, PH1, PH1E and PH1H leave it together
 vph1   ph1_in    0 pulse(0 {vdd} {start:.6e} {EDGE:.3e} {EDGE:.3e} {SAMPLE_TICKS * tick - EDGE:.6e} {cycle:.6e})
 vstb   strobe_in 0 pulse(0 {vdd} {strobe_at:.6e} {EDGE:.3e} {EDGE:.3e} {DECIDE_TICKS * tick - EDGE:.6e} {cycle:.6e})
-vph2   ph2_in    0 {ph2 or 0}
+vph2   ph2_in    0 0
 
-xdrv   ph1_in ph1_in ph1_in ph1_in ph2_in strobe_in 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h ph2
-+      ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
-xsmpp  inp xp ph1s ph1s_b vdd 0 bootstrap_switch
-xsmpn  inn xn ph1s ph1s_b vdd 0 bootstrap_switch
-xdac   vrefp vrefn {taps} xp xn {gates}
-+      cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
-xadc   xp xn {taps} ph1h strobe {positive} {negative} vdd 0 subadc
-xloadp outp 0 cap_cmim w=16.3u l=16.3u
-xloadn outn 0 cap_cmim w=16.3u l=16.3u
-{core}
-{bank}
+* drivers, first X pair, ladder and sub-ADC
+xdrv      ph1_in ph1_in ph1_in ph1_in ph2_in strobe_in 0 0 0 0 0 0 ph1s ph1s_b ph1 ph1_b ph1e ph1e_b ph1h ph2
++         ph2_b strobe cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 drivers
+{nl.join(pair(0))}
+xdac      vrefp vrefn {taps} xp xn {gates}
++         cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
+xadc      {x_all} {taps} ph1h strobe
++         {positive} {negative} vdd 0 subadc_groups
+{nl.join(core(0) + others)}
 
 * 10 GOhm from every node to ground gives the nodes that float at DC a path for
 * the operating point
@@ -516,14 +652,14 @@ class Simulator:
 
 
 class Probe:
-    """The stage in one ngspice run, one cycle a probe input."""
+    """The stage in one ngspice run, one cycle a probe input for each group."""
 
-    def __init__(self, folder, vdd, fs_msps, amplifier=False, selects=False):
+    def __init__(self, folder, vdd, fs_msps, members=None):
         self.folder = folder
         self.vdd = vdd
         self.fs_msps = fs_msps
-        self.amplifier = amplifier
-        self.selects = selects
+        self.groups = groups() if members is None else members
+        check_groups(self.groups)
         self.vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
         _, self.start, self.cycle = timing(fs_msps)
         self.names = (["time", "v(strobe)", "v(vrefn)"] + [f"v(t{k})" for k in range(1, 16)] + ["v(vrefp)"]
@@ -541,13 +677,16 @@ class Probe:
         if self.simulator:
             self.simulator.close()
 
-    def run(self, value):
-        """Sample value in the next cycle; return the taps and every comparator's decision."""
+    def run(self, values):
+        """Sample each group's value in the next cycle; return the taps and every comparator's decision."""
+        values = [float(value) for value in values]
+        if len(values) != len(self.groups):
+            raise MeasureError(f"{len(values)} probe inputs for {len(self.groups)} groups")
         stop = self.start + (self.count + 1) * self.cycle
         if self.simulator is None:
             text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], self.vdd, self.fs_msps,
                         float(os.environ.get("SIGNOFF_VREFP", "0.85")), float(os.environ.get("SIGNOFF_VREFN", "0.35")),
-                        self.vcm, value, self.amplifier, self.selects)
+                        self.vcm, values, self.groups)
             with open(os.path.join(self.folder, "probe.sp"), "w") as handle:
                 handle.write(text)
             self.simulator = Simulator("probe.sp", self.folder)
@@ -556,11 +695,13 @@ class Probe:
             self.simulator.command(f"stop when time = {stop:.9e}", f"tran 100p {end:.9e} 0 400p")
             self.plot = "".join(self.simulator.command("echo $curplot")).strip()
         else:
-            # The input steps as PH1 rises, where the clock edge breaks the
-            # timestep anyway, and settles through the opening sampler.
-            self.simulator.command("delete all", f"stop when time = {stop:.9e}",
-                                   f"alter vinp dc = {self.vcm + value / 2:.9f}",
-                                   f"alter vinn dc = {self.vcm - value / 2:.9f}", "resume")
+            # The inputs step as PH1 rises, where the clock edge breaks the
+            # timestep anyway, and settle through the opening samplers.
+            alters = []
+            for group, value in enumerate(values):
+                alters += [f"alter vinp{suffix(group)} dc = {self.vcm + value / 2:.9f}",
+                           f"alter vinn{suffix(group)} dc = {self.vcm - value / 2:.9f}"]
+            self.simulator.command("delete all", f"stop when time = {stop:.9e}", *alters, "resume")
         self.count += 1
         return self._read(stop)
 
@@ -599,32 +740,72 @@ def read_cycle(path, count):
 # ------------------------------------------------------------------------------
 
 def measure(probe, log):
-    """Confirm every threshold; return the searches, the taps of every cycle and the undecided count."""
+    """Confirm every threshold, the groups side by side.
+
+    Each group searches its comparators one after another, and every cycle
+    adds the group's input, with each member's decision, to the members'
+    searches. A group that is done keeps its last input and is no longer
+    read. Returns the searches, the taps of every cycle and the count of
+    undecided decisions read.
+    """
+    members = probe.groups
+    check_groups(members)
     for _ in range(WARMUP_CYCLES):
-        first_taps, _ = probe.run(0.0)
+        first_taps, _ = probe.run([0.0] * len(members))
     differences = tap_differences(first_taps)
     searches = [Threshold(k, differences[k - 1]) for k in range(1, COMPARATORS + 1)]
+    queues = [search_order(group) for group in members]
+    current = [None] * len(members)
+    values = [0.0] * len(members)
+    read = [0] * len(members)
     taps = []
     undecided = 0
 
-    # Upwards from mid-ladder, then downwards, so that the input moves little from
-    # one cycle to the next: the held X keeps about 3e-4 of the last input step.
-    for k in list(range(8, 16)) + list(range(7, 0, -1)):
-        search = searches[k - 1]
-        search.start = search.centre + expected_error(searches, k)
-        prior = prior_for(searches, k)
-        while not search.confirmed():
-            if len(taps) >= MAX_CYCLES:
-                raise MeasureError(f"the thresholds are not all confirmed after {MAX_CYCLES} probe cycles")
-            value = search.next_input(prior)
-            cycle_taps, decisions = probe.run(value)
-            taps.append(cycle_taps)
-            for other, (sign, delay) in zip(searches, decisions):
-                other.add(value, sign, delay, len(taps) - 1)
-            undecided += sum(sign == 0 for sign, _ in decisions)
-            log.write(f"{len(taps):3d} {k:2d} {value * 1e3:+10.4f} {probe.points:4d} "
-                      + " ".join(f"{sign:+d} {delay * 1e12:6.1f}" for sign, delay in decisions) + "\n")
-            log.flush()
+    # Each group upwards from mid-ladder, then downwards, so that its input moves
+    # little from one cycle to the next: the held X keeps about 3e-4 of the last
+    # input step.
+    while True:
+        for group, queue in enumerate(queues):
+            while current[group] is None or searches[current[group] - 1].confirmed():
+                if not queue:
+                    current[group] = None
+                    break
+                k = queue.pop(0)
+                search = searches[k - 1]
+                search.start = search.centre + expected_error(searches, k)
+                current[group] = k
+        active = [group for group in range(len(members)) if current[group] is not None]
+        if not active:
+            break
+        if len(taps) >= MAX_CYCLES:
+            raise MeasureError(f"the thresholds are not all confirmed after {MAX_CYCLES} probe cycles")
+
+        # The prior is taken afresh each cycle, as other groups confirm
+        # comparators like this one while its search runs.
+        for group in active:
+            values[group] = searches[current[group] - 1].next_input(prior_for(searches, current[group]))
+        cycle_taps, decisions = probe.run(values)
+        if len(decisions) != COMPARATORS:
+            raise MeasureError(f"a cycle gave {len(decisions)} decisions, not {COMPARATORS}")
+        taps.append(cycle_taps)
+        for group in active:
+            read[group] += 1
+            for k in members[group]:
+                sign, delay = decisions[k - 1]
+                searches[k - 1].add(values[group], sign, delay, len(taps) - 1)
+                undecided += sign == 0
+
+        aims = " ".join(f"{current[group]:2d} {values[group] * 1e3:+10.4f}" if group in active else " -" + " " * 11
+                        for group in range(len(members)))
+        log.write(f"{len(taps):3d} {aims} {probe.points:4d} "
+                  + " ".join(f"{sign:+d} {delay * 1e12:6.1f}" for sign, delay in decisions) + "\n")
+        log.flush()
+
+    for group, ks in enumerate(members):
+        for k in ks:
+            if len(searches[k - 1].inputs) != read[group]:
+                raise MeasureError(f"comparator {k} has {len(searches[k - 1].inputs)} probes, "
+                                   f"but its group was read in {read[group]} cycles")
     return searches, np.array(taps), undecided
 
 
@@ -646,10 +827,9 @@ def summary(searches, taps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator thresholds of the Basrel stage")
-    parser.add_argument("--with-amplifier", action="store_true",
-                        help="add the OTA, its common-mode loop and bias (comparison runs only)")
-    parser.add_argument("--selects", action="store_true",
-                        help="add the select bank with every select low (comparison runs only)")
+    parser.add_argument("--groups", type=int, default=GROUPS,
+                        help=f"groups of comparators probed at once, each on its own X pair (default {GROUPS}; "
+                             "more are for comparison runs only)")
     args = parser.parse_args(argv)
     vdd = stage.supply()
     fs_msps = float(os.environ.get("SIGNOFF_FS_MSPS", "20"))
@@ -658,7 +838,7 @@ def main(argv=None):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     try:
-        with Probe(folder, vdd, fs_msps, args.with_amplifier, args.selects) as probe, \
+        with Probe(folder, vdd, fs_msps, groups(args.groups)) as probe, \
                 open(os.path.join(folder, "probes.txt"), "w") as log:
             searches, taps, undecided = measure(probe, log)
     except MeasureError as error:

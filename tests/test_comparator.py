@@ -2,6 +2,7 @@
 # test_comparator.py  Tests of the comparator threshold bench
 # ==============================================================================
 import io
+import pathlib
 import re
 
 import numpy as np
@@ -201,6 +202,27 @@ def test_decisions_out_of_order_fail():
         search.bracket()
 
 
+def test_a_far_bracket_side_from_another_comparator_is_not_bisected():
+    # a group-mate's probe 280 mV up, and three probes aimed here all low
+    search = comparator.Threshold(2, -0.3409)
+    search.add(-0.0568, 1, 0.59e-9, 0)
+    for cycle, (value, delay) in enumerate(((-0.3409, 0.767e-9), (-0.3403, 0.774e-9), (-0.3358, 0.812e-9)), 1):
+        search.targets.append(len(search.inputs))
+        search.expected.append(1 if cycle > 1 else 0)
+        search.add(value, -1, delay, cycle)
+    assert not search.slow()
+    value = search.next_input((T0, TAU))
+    assert -0.3358 < value < -0.3258
+
+    # within the law's span, two probes that leave more than half of it are bisected
+    for cycle, (value, sign) in enumerate(((-0.3058, 1), (-0.3349, -1), (-0.3345, -1)), 4):
+        search.targets.append(len(search.inputs))
+        search.expected.append(-sign)
+        search.add(value, sign, 0.8e-9, cycle)
+    assert search.bracket() == (pytest.approx(-0.3345), pytest.approx(-0.3058))
+    assert search.slow()
+
+
 def test_expected_error_takes_the_mirror_then_the_neighbour():
     searches = [comparator.Threshold(k, 0.05 * (k - 8)) for k in range(1, 16)]
     assert comparator.expected_error(searches, 9) == 0.0
@@ -242,50 +264,224 @@ def test_worst_is_the_largest_magnitude_wherever_it_stands(where):
 
 
 # ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+def test_groups_interleave_along_the_ladder():
+    assert comparator.groups() == [list(range(1, 16))]
+    assert comparator.groups(5) == [[1, 6, 11], [2, 7, 12], [3, 8, 13], [4, 9, 14], [5, 10, 15]]
+    assert comparator.groups(3) == [[1, 4, 7, 10, 13], [2, 5, 8, 11, 14], [3, 6, 9, 12, 15]]
+    assert comparator.groups(1) == [list(range(1, 16))]
+    for count in (1, 2, 3, 4, 5, 7, 15):
+        members = comparator.groups(count)
+        assert len(members) == count
+        assert sorted(k for group in members for k in group) == list(range(1, 16))
+        assert all(np.all(np.diff(group) == count) for group in members)
+    for count in (0, 16):
+        with pytest.raises(MeasureError):
+            comparator.groups(count)
+
+
+@pytest.mark.parametrize("members", [[[1, 6, 11], [2, 7, 12], [3, 8, 13], [4, 9, 14], [5, 10]],
+                                     [[1, 6, 11], [2, 7, 12], [3, 8, 13], [4, 9, 14], [5, 10, 15, 15]],
+                                     [[1, 6, 11, 2, 7, 12], [3, 8, 13], [4, 9, 14], [5, 10, 15], []],
+                                     [[0, 6, 11], [2, 7, 12], [3, 8, 13], [4, 9, 14], [5, 10, 15, 1]]])
+def test_groups_that_miss_or_repeat_a_comparator_are_refused(members):
+    with pytest.raises(MeasureError):
+        comparator.check_groups(members)
+
+
+def test_search_order_runs_up_from_mid_ladder_then_down():
+    assert [comparator.search_order(group) for group in comparator.groups(5)] == \
+        [[11, 6, 1], [12, 7, 2], [8, 13, 3], [9, 14, 4], [10, 15, 5]]
+    assert comparator.search_order(range(1, 16)) == list(range(8, 16)) + list(range(7, 0, -1))
+
+
+def test_x_nodes_of_the_first_group_are_the_products():
+    assert comparator.x_nodes(0) == ("xp", "xn")
+    assert comparator.x_nodes(1) == ("xp_2", "xn_2")
+    assert comparator.x_nodes(4) == ("xp_5", "xn_5")
+
+
+# ------------------------------------------------------------------------------
+# Sub-ADC of the bench
+# ------------------------------------------------------------------------------
+
+SUBADC = pathlib.Path(comparator.ROOT, "circuit", "subadc.spice").read_text()
+
+
+def split_subadc(text):
+    """Header ports, comparator lines by index and the other lines of a sub-ADC netlist."""
+    lines = text.splitlines()
+    first = next(n for n, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    last = first + 1
+    while lines[last].startswith("+"):
+        last += 1
+    ports = " ".join(line.lstrip("+") for line in lines[first:last]).split()[2:]
+    comparators, others = {}, []
+    for line in lines[:first] + lines[last:]:
+        found = re.match(r"xcmp(\d+)\s", line)
+        if found:
+            comparators[int(found.group(1))] = line.split()
+        else:
+            others.append(line)
+    return ports, comparators, others
+
+
+def test_grouped_subadc_changes_only_the_x_nodes():
+    members = comparator.groups(5)
+    ports, comparators, others = split_subadc(SUBADC)
+    new_ports, new_comparators, new_others = split_subadc(comparator.grouped_subadc(SUBADC, members))
+    assert new_ports == ["xp", "xn", "xp_2", "xn_2", "xp_3", "xn_3", "xp_4", "xn_4", "xp_5", "xn_5"] + ports[2:]
+    assert sorted(new_comparators) == list(range(1, 16))
+    for group, ks in enumerate(members):
+        for k in ks:
+            old, new = comparators[k], new_comparators[k]
+            assert new[1:3] == list(comparator.x_nodes(group))
+            assert new[3:5] == [f"t{k}", f"t{16 - k}"] == old[3:5]
+            assert new[:1] + new[3:] == old[:1] + old[3:]
+    assert [token for token in new_comparators[1] if token.startswith("m=")] == ["m=2"]
+    assert [token for token in new_comparators[8] if token.startswith("m=")] == ["m=1"]
+    assert [token for token in new_comparators[15] if token.startswith("m=")] == ["m=2"]
+    assert [line for line in new_others if not line.startswith(".ends")] == \
+        [line for line in others if not line.startswith(".ends")]
+    assert "cw_xp     xp     vss  20f" in "\n".join(new_others)
+    assert comparator.grouped_subadc(SUBADC, members).count(".ends subadc_groups") == 1
+    # five comparators and the header
+    assert comparator.grouped_subadc(SUBADC, comparator.groups(3)).count(" xp_3 xn_3 ") == 6
+
+
+def test_one_group_keeps_the_product_sub_adc():
+    text = comparator.grouped_subadc(SUBADC, comparator.groups(1))
+    assert text.replace("subadc_groups", "subadc") == SUBADC
+
+
+TOY = """* toy
+.subckt subadc xp xn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ hold strobe vdd vss
+xhold hold hg hg_b vdd vss hold_line
+{lines}
+cw_xp xp vss 20f
+.ends subadc
+"""
+
+
+def toy(skip=None, extra="", nodes="xp xn"):
+    lines = [f"xcmp{k} {nodes} t{k} t{16 - k} hg hg_b strobe p{k} n{k} vdd vss comparator m=1"
+             for k in range(1, 16) if k != skip]
+    return TOY.format(lines="\n".join(lines + ([extra] if extra else [])))
+
+
+def test_grouped_subadc_reads_continuation_lines_and_comments():
+    text = comparator.grouped_subadc(toy().replace("xcmp9 xp xn", "xcmp9 xp xn $ middle\n+ "), comparator.groups(3))
+    ports, comparators, _ = split_subadc(text)
+    assert ports[:6] == ["xp", "xn", "xp_2", "xn_2", "xp_3", "xn_3"] and ports[-2:] == ["vdd", "vss"]
+    assert comparators[5][1:3] == ["xp_2", "xn_2"] and comparators[9][1:3] == ["xp_3", "xn_3"]
+
+
+@pytest.mark.parametrize("text", [toy(skip=7), toy(extra="xcmp3 xp xn t3 t13 hg hg_b strobe p n vdd vss comparator"),
+                                  toy(nodes="xn xp"), toy().replace(".subckt subadc", ".subckt sub"),
+                                  toy().replace(".ends subadc\n", ""),
+                                  toy().replace(".subckt subadc xp xn", ".subckt subadc xn xp"),
+                                  toy().replace("xcmp4 xp xn", "xcmp4\n+ xp xn"),
+                                  toy().replace("xcmp4 xp xn", "xcmp16 xp xn")])
+def test_grouped_subadc_refuses_a_netlist_it_cannot_follow(text):
+    with pytest.raises(MeasureError):
+        comparator.grouped_subadc(text, comparator.groups(5))
+
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
 class FakeProbe:
-    """Fifteen comparators on the law, one cycle a call, with fixed taps."""
+    """Fifteen comparators on the law, each on its group's input, one cycle a call, with fixed taps."""
 
     points = 150
 
-    def __init__(self, offsets, dead=None):
+    def __init__(self, offsets, dead=None, stuck=None, members=None):
+        self.groups = comparator.groups(5) if members is None else members
+        self.group_of = {k: group for group, ks in enumerate(self.groups) for k in ks}
         self.taps = 0.35 + 0.5 * np.arange(17) / 16
         self.thresholds = comparator.tap_differences(self.taps) + np.asarray(offsets)
         self.dead = dead
-        self.calls = 0
+        self.stuck = stuck
+        self.calls = []
 
-    def run(self, value):
-        self.calls += 1
+    def run(self, values):
+        assert len(values) == len(self.groups)
+        self.calls.append(list(values))
         decisions = []
         for k, threshold in enumerate(self.thresholds, start=1):
             if k == self.dead:
                 decisions.append((0, float("nan")))
+            elif k == self.stuck:
+                decisions.append((1, 0.45e-9))
             else:
-                decisions.append(probe_law(threshold, T0 + 5e-12 * abs(k - 8), TAU)(value))
+                decisions.append(probe_law(threshold, T0 + 5e-12 * abs(k - 8), TAU)(values[self.group_of[k]]))
         return self.taps, decisions
 
 
-def test_measure_confirms_every_comparator():
-    offsets = np.array([-40, -33, -7, -5, -3.6, -2.5, -1.4, -0.2, 1.2, 2.4, 3.6, 5.2, 6.9, 33, 40]) * 1e-3
-    offsets += np.random.default_rng(7).normal(0, 4e-3, 15)
-    probe = FakeProbe(offsets)
+OFFSETS = (np.array([-40, -33, -7, -5, -3.6, -2.5, -1.4, -0.2, 1.2, 2.4, 3.6, 5.2, 6.9, 33, 40]) * 1e-3
+           + np.random.default_rng(7).normal(0, 4e-3, 15))
+
+
+@pytest.mark.parametrize("count", [5, 3, 1])
+def test_measure_confirms_every_comparator(count):
+    probe = FakeProbe(OFFSETS, members=comparator.groups(count))
     searches, taps, undecided = comparator.measure(probe, io.StringIO())
     thresholds, differences, widths = comparator.summary(searches, taps)
     assert np.abs(thresholds - probe.thresholds).max() <= comparator.RESOLUTION / 2
     assert differences == pytest.approx(comparator.tap_differences(probe.taps))
     errors = comparator.threshold_errors(thresholds, differences)
-    assert np.abs(errors - offsets).max() <= comparator.RESOLUTION / 2
+    assert np.abs(errors - OFFSETS).max() <= comparator.RESOLUTION / 2
     assert np.all(widths <= comparator.RESOLUTION)
-    assert len(taps) == probe.calls - comparator.WARMUP_CYCLES
-    assert len(taps) <= 50
+    assert len(taps) == len(probe.calls) - comparator.WARMUP_CYCLES
+    assert probe.calls[:comparator.WARMUP_CYCLES] == [[0.0] * count] * comparator.WARMUP_CYCLES
     assert undecided == 0
 
 
-def test_measure_fails_on_a_dead_comparator():
+def test_groups_search_side_by_side():
+    single = FakeProbe(OFFSETS, members=comparator.groups(1))
+    _, sequential, _ = comparator.measure(single, io.StringIO())
+    probe = FakeProbe(OFFSETS)
+    searches, taps, _ = comparator.measure(probe, io.StringIO())
+    assert len(taps) <= 20
+    assert len(taps) * 3 <= len(sequential)
+
+    # every member of a group was read in the same cycles at its group's input
+    cycles = probe.calls[comparator.WARMUP_CYCLES:]
+    for group, ks in enumerate(probe.groups):
+        first = searches[ks[0] - 1]
+        for k in ks:
+            assert searches[k - 1].cycles == first.cycles
+            assert searches[k - 1].inputs == [cycles[cycle][group] for cycle in first.cycles]
+    # the first cycle aims at the first member of each group, each at its own taps
+    assert cycles[0] == pytest.approx([probe.thresholds[k - 1] - OFFSETS[k - 1] for k in (11, 12, 8, 9, 10)])
+    assert len({len(search.inputs) for search in searches}) > 1
+
+
+def test_a_finished_group_keeps_its_input_and_is_no_longer_read():
+    probe = FakeProbe(OFFSETS)
+    searches, taps, _ = comparator.measure(probe, io.StringIO())
+    cycles = probe.calls[comparator.WARMUP_CYCLES:]
+    for group, ks in enumerate(probe.groups):
+        read = len(searches[ks[0] - 1].inputs)
+        assert all(cycle[group] == cycles[read - 1][group] for cycle in cycles[read:])
+    assert max(len(search.inputs) for search in searches) == len(taps)
+
+
+@pytest.mark.parametrize("count", [5, 1])
+def test_measure_fails_on_a_dead_comparator(count):
     with pytest.raises(MeasureError, match="comparator 11 never decided"):
-        comparator.measure(FakeProbe(np.full(15, 1e-3), dead=11), io.StringIO())
+        comparator.measure(FakeProbe(np.full(15, 1e-3), dead=11, members=comparator.groups(count)), io.StringIO())
+
+
+@pytest.mark.parametrize("stuck, count", [(3, 5), (14, 5), (14, 1)])
+def test_measure_fails_on_a_stuck_comparator(stuck, count):
+    with pytest.raises(MeasureError, match=f"comparator {stuck} decides the same way"):
+        comparator.measure(FakeProbe(np.full(15, 1e-3), stuck=stuck, members=comparator.groups(count)),
+                           io.StringIO())
 
 
 def test_a_probe_that_hangs_on_the_threshold_is_confirmed_from_either_side():
@@ -293,6 +489,47 @@ def test_a_probe_that_hangs_on_the_threshold_is_confirmed_from_either_side():
     searches, _, undecided = comparator.measure(probe, io.StringIO())
     assert undecided >= 1
     assert searches[7].threshold()[0] == pytest.approx(0.0, abs=comparator.CONFIRM_STEP / 2)
+
+
+def test_a_cycle_without_every_decision_fails():
+    class Short(FakeProbe):
+        def run(self, values):
+            taps, decisions = super().run(values)
+            return taps, decisions[:14] if len(self.calls) > comparator.WARMUP_CYCLES else decisions
+
+    with pytest.raises(MeasureError, match="14 decisions"):
+        comparator.measure(Short(OFFSETS), io.StringIO())
+
+
+def test_a_lost_probe_fails_the_count(monkeypatch):
+    add = comparator.Threshold.add
+    lost = []
+
+    def lossy(self, value, sign, delay, cycle):
+        if self.index == 13 and not lost:
+            lost.append(cycle)
+            return
+        add(self, value, sign, delay, cycle)
+
+    monkeypatch.setattr(comparator.Threshold, "add", lossy)
+    with pytest.raises(MeasureError, match="comparator 13 has"):
+        comparator.measure(FakeProbe(OFFSETS), io.StringIO())
+
+
+def test_measure_stops_after_the_most_cycles(monkeypatch):
+    monkeypatch.setattr(comparator, "MAX_CYCLES", 4)
+    with pytest.raises(MeasureError, match="after 4 probe cycles"):
+        comparator.measure(FakeProbe(OFFSETS), io.StringIO())
+
+
+def test_the_log_names_each_group_aim():
+    log = io.StringIO()
+    _, taps, _ = comparator.measure(FakeProbe(OFFSETS), log)
+    rows = log.getvalue().splitlines()
+    assert len(rows) == len(taps)
+    first = rows[0].split()
+    assert first[0] == "1" and first[1:11:2] == ["11", "12", "8", "9", "10"]
+    assert len(first) == 1 + 10 + 1 + 30
 
 
 def test_read_cycle_refuses_a_short_or_garbled_file(tmp_path):
@@ -319,31 +556,99 @@ def test_ngspice_errors_are_caught():
         assert not comparator.ERROR.search(line)
 
 
+def test_priors_are_taken_afresh_every_cycle(monkeypatch):
+    calls = []
+    prior_for = comparator.prior_for
+
+    def counted(searches, k):
+        calls.append(k)
+        return prior_for(searches, k)
+
+    monkeypatch.setattr(comparator, "prior_for", counted)
+    probe = FakeProbe(OFFSETS)
+    searches, taps, _ = comparator.measure(probe, io.StringIO())
+    aimed = sum(len(search.targets) for search in searches)
+    assert len(calls) == aimed
+    assert sorted(set(calls)) == list(range(1, 16))
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
 def instances(text):
-    return [line.split()[0] for line in text.splitlines() if re.match(r"x\w+\s", line)]
+    """Top-level instance names of a deck, outside every subcircuit."""
+    names, depth = [], 0
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            depth += 1
+        elif line.lower().startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and re.match(r"x\w+\s", line):
+            names.append(line.split()[0])
+    return names
 
 
-def test_deck_splits_the_input_and_holds_the_tap_gates_off():
-    text = comparator.deck("header.spice", "cells.spice", 1.2, 20, 0.85, 0.35, 0.6, 0.1)
-    assert re.search(r"^vinp\s+inp_src\s+0\s+dc 0\.65", text, re.M)
-    assert re.search(r"^vinn\s+inn_src\s+0\s+dc 0\.55", text, re.M)
+INPUTS = [0.1, -0.2, 0.0, 0.3, 0.05]
+
+
+def grouped_deck(inputs=INPUTS, members=None):
+    return comparator.deck("header.spice", "cells.spice", 1.2, 20, 0.85, 0.35, 0.6, inputs,
+                           comparator.groups(5) if members is None else members)
+
+
+def test_deck_splits_each_group_input_and_holds_the_tap_gates_off():
+    text = grouped_deck()
+    for name, node, level in (("vinp", "inp", 0.65), ("vinn", "inn", 0.55), ("vinp_2", "inp_2", 0.5),
+                              ("vinn_2", "inn_2", 0.7), ("vinp_3", "inp_3", 0.6), ("vinp_4", "inp_4", 0.75),
+                              ("vinn_4", "inn_4", 0.45), ("vinp_5", "inp_5", 0.625), ("vinn_5", "inn_5", 0.575)):
+        found = re.search(rf"^{name}\s+{node}_src\s+0\s+dc (\S+)$", text, re.M)
+        assert found and float(found.group(1)) == pytest.approx(level, abs=1e-9)
+        assert re.search(rf"^r{name[1:]}\s+{node}_src\s+{node}\s+50$", text, re.M)
     assert " xp xn " + "0 " * 16 + "vdd " * 15 + "vdd\n" in text
     assert ".include header.spice" in text and ".include cells.spice" in text
-    assert re.search(r"^xcore\s.*\smdac_core$", text, re.M) and not re.search(r"^ibias\s", text, re.M)
-    assert "selects" not in text and "xamp" not in text
+    assert not re.search(r"^\.include.*subadc", text, re.M) and ".subckt subadc_groups xp xn xp_2 xn_2 " in text
+    assert not re.search(r"^ibias\s", text, re.M) and "selects" not in text and " mdac\n" not in text
 
 
-def test_compared_cells_come_after_the_shared_ones():
-    bench = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0))
-    amplified = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=True))
-    added = instances(comparator.deck("h", "n", 1.2, 20, 0.85, 0.35, 0.6, 0.0, amplifier=True, selects=True))
-    assert bench[-1] == "xcore" and amplified[-1] == "xamp"
-    assert amplified[:-1] == bench[:-1]
-    assert added == amplified + ["xsel"]
+def test_each_group_has_its_own_samplers_capacitors_and_loads():
+    text = grouped_deck()
+    for group in range(5):
+        s = comparator.suffix(group)
+        assert re.search(rf"^xsmpp{s}\s+inp{s} xp{s} ph1s ph1s_b vdd 0 bootstrap_switch$", text, re.M)
+        assert re.search(rf"^xsmpn{s}\s+inn{s} xn{s} ph1s ph1s_b vdd 0 bootstrap_switch$", text, re.M)
+        assert re.search(rf"^xcore{s}\s+xp{s} xn{s} tp{s} tn{s} outp{s} outn{s} vrefp ph1 ph1_b ph1e ph1e_b "
+                         rf"vdd 0 mdac_core$", text, re.M)
+        assert re.search(rf"^xloadp{s}\s+outp{s} 0 cap_cmim w=16.3u l=16.3u$", text, re.M)
+        assert re.search(rf"^xloadn{s}\s+outn{s} 0 cap_cmim w=16.3u l=16.3u$", text, re.M)
+    joined = re.sub(r"\n\+", " ", text)
+    assert len(re.findall(r"^x\S+\s.*\sdrivers$", joined, re.M)) == 1
+    assert len(re.findall(r"^x\S+\s.*\srdac$", joined, re.M)) == 1
+
+
+def test_other_groups_come_after_the_cells_of_the_single_x_bench():
+    single = ["xdrv", "xsmpp", "xsmpn", "xdac", "xadc", "xloadp", "xloadn", "xcore"]
+    assert instances(grouped_deck([0.0], comparator.groups(1))) == single
+    assert instances(grouped_deck()) == single + [f"{name}_{group}" for group in range(2, 6) for name in
+                                                  ("xsmpp", "xsmpn", "xloadp", "xloadn", "xcore")]
+
+
+def test_the_sub_adc_instance_fills_every_port():
+    text = grouped_deck()
+    ports, _, _ = split_subadc(text[text.index(".subckt subadc_groups"):text.index(".ends subadc_groups") + 20])
+    joined = re.sub(r"\n\+", " ", text)
+    nodes = re.search(r"^xadc\s+(.*)$", joined, re.M).group(1).split()
+    assert nodes[-1] == "subadc_groups"
+    assert len(nodes) - 1 == len(ports) == 2 * 5 + 15 + 2 + 30 + 2
+    assert nodes[:10] == ["xp", "xn", "xp_2", "xn_2", "xp_3", "xn_3", "xp_4", "xn_4", "xp_5", "xn_5"]
+    assert nodes[10:12] == ["t1", "t2"] and nodes[25:27] == ["ph1h", "strobe"] and nodes[-3:-1] == ["vdd", "0"]
+
+
+def test_deck_needs_one_input_a_group():
+    with pytest.raises(MeasureError):
+        grouped_deck(INPUTS[:4])
+    with pytest.raises(MeasureError):
+        grouped_deck(INPUTS + [0.0])
 
 
 def test_cycle_timing_follows_the_clock():
@@ -354,24 +659,28 @@ def test_cycle_timing_follows_the_clock():
 
 
 class FakeSimulator:
-    """Writes one cycle as wrdata would, with comparator k deciding after k x 20 ps."""
+    """Writes one cycle ending at end as wrdata would, with comparator k deciding k x 20 ps after STROBE."""
 
-    def __init__(self, folder, names, signs):
+    def __init__(self, folder, names, signs, end=13e-9):
         self.folder = folder
         self.names = names
         self.signs = signs
+        self.end = end
+        self.sent = []
 
     def value(self, expression):
         assert expression == "length(time)"
         return 301.0
 
     def command(self, *lines):
-        time = np.linspace(10e-9, 13e-9, 301)
-        columns = {"time": time, "v(strobe)": edge(time, 11e-9), "v(vrefn)": np.full_like(time, 0.37),
+        self.sent.extend(lines)
+        time = np.linspace(self.end - 3e-9, self.end, 301)
+        strobe_at = self.end - 2e-9
+        columns = {"time": time, "v(strobe)": edge(time, strobe_at), "v(vrefn)": np.full_like(time, 0.37),
                    "v(vrefp)": np.full_like(time, 0.83)}
         for k in range(1, 16):
-            columns[f"v(t{k})"] = np.full_like(time, 0.37 + 0.03 * k) + (time > 11.2e-9) * 0.05
-            rising = edge(time, 11e-9 + 20e-12 * k)
+            columns[f"v(t{k})"] = np.full_like(time, 0.37 + 0.03 * k) + (time > strobe_at + 0.2e-9) * 0.05
+            rising = edge(time, strobe_at + 20e-12 * k)
             columns[f"v(p{k})"] = rising if self.signs[k - 1] > 0 else np.zeros_like(time)
             columns[f"v(n{k})"] = rising if self.signs[k - 1] < 0 else np.zeros_like(time)
         rows = np.column_stack([time] + [columns[name] for name in self.names])
@@ -392,6 +701,23 @@ def test_a_cycle_is_read_comparator_by_comparator(tmp_path):
     assert taps[1:16] == pytest.approx(0.37 + 0.03 * np.arange(1, 16))
     with pytest.raises(MeasureError):
         probe._read(14e-9)
+
+
+def test_probe_alters_every_group_input_between_cycles(tmp_path):
+    probe = comparator.Probe(str(tmp_path), VDD, 20, comparator.groups(5))
+    _, start, length = comparator.timing(20)
+    probe.simulator = FakeSimulator(tmp_path, probe.names, [1] * 15, end=start + 2 * length)
+    probe.plot = "tran1"
+    probe.count = 1
+    _, decisions = probe.run(INPUTS)
+    assert [sign for sign, _ in decisions] == [1] * 15
+    alters = [line for line in probe.simulator.sent if line.startswith("alter")]
+    assert alters == [line for s, value in zip(["", "_2", "_3", "_4", "_5"], INPUTS)
+                      for line in (f"alter vinp{s} dc = {0.6 + value / 2:.9f}", f"alter vinn{s} dc = {0.6 - value / 2:.9f}")]
+    assert "alter vinp_4 dc = 0.750000000" in alters and "alter vinn_2 dc = 0.700000000" in alters
+    assert probe.simulator.sent[-1] == "setplot tran1"
+    with pytest.raises(MeasureError, match="4 probe inputs for 5 groups"):
+        probe.run(INPUTS[:4])
 
 
 def test_main_needs_the_signoff_environment(monkeypatch):
