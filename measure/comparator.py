@@ -38,10 +38,11 @@ MAX_UNDECIDED = 3
 # Groups of comparators probed at once, each group on its own X pair. With five
 # groups (schematic, tt, mismatch samples 1 and 2) a sample took 13 or 14 probe
 # cycles in place of 51 or 52, but the thresholds moved outwards by up to
-# 2.4 mV against those on one X pair, beyond the 1 mV resolution. Each
-# comparator's copy of X depends on what loads X as the hold line falls (top
-# plates, tap gates, the other comparators' hold switches), and a group's X
-# pair lacks most of it, so one group is the default.
+# 2.4 mV against those on one X pair, beyond the 1 mV resolution. Without
+# mismatch they moved by up to 2.1 mV at tt, 2.6 mV at ff_hot and 1.1 mV,
+# inwards, at ss_cold. Each comparator's copy of X depends on what loads X as
+# the hold line falls (top plates, tap gates, the other comparators' hold
+# switches), and a group's X pair lacks most of it, so one group is the default.
 GROUPS = 1
 # Cycles at zero input after the operating point. The thresholds after one
 # agreed within 1 mV with those after six (tt), since the top plates are reset
