@@ -8,7 +8,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all build tables stimulus rtl layout extracted layout-picture unit rtl-test signoff test pending clean
+.PHONY: crossings all build tables stimulus rtl layout extracted layout-picture unit slips rtl-test signoff test pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the sine run at one corner
@@ -50,6 +50,10 @@ layout-picture:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# each slip of tests/cases/measure_slips.txt on a copy of the tree
+slips:
+	$(PYTHON) tests/slips.py
+
 rtl-test:
 	bash tests/rtl/basrel_ctrl_tb.sh
 
@@ -62,7 +66,7 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: build unit rtl-test pending signoff
+test: build unit slips rtl-test pending signoff
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -52,6 +52,15 @@ def test_decision_delay_is_taken_at_half_the_supply():
     assert delay == pytest.approx(0.6e-9, abs=2e-12)
 
 
+def test_decision_delay_runs_to_the_last_rise():
+    # kickback lifts the positive rail past VDD/2 for 100 ps before it rises for good
+    time = np.linspace(0, 3e-9, 3001)
+    positive = edge(time, 1.2e-9) - edge(time, 1.3e-9) + edge(time, 1.55e-9)
+    sign, delay = comparator.decision(time, edge(time, 1e-9), positive, np.zeros_like(time), VDD)
+    assert sign == 1
+    assert delay == pytest.approx(0.55e-9, abs=1e-13)
+
+
 def test_decision_is_undecided_with_both_rails_low_or_high():
     assert comparator.decision(*cycle(1e-9), VDD)[0] == 0
     sign, delay = comparator.decision(*cycle(1e-9, positive_at=1.5e-9, negative_at=1.6e-9), VDD)
@@ -199,6 +208,19 @@ def test_decisions_out_of_order_fail():
     search.add(-0.282, 1, 0.7e-9, 1)
     with pytest.raises(MeasureError, match="not monotonic"):
         search.bracket()
+
+
+def test_prior_takes_the_mirror_then_the_neighbour():
+    searches = [comparator.Threshold(k, 0.05 * (k - 8)) for k in range(1, 16)]
+    assert comparator.prior_for(searches, 9) is None
+    # four probes each, which confirm comparators 7, 8 and 10 and fit their laws
+    for k, t0 in ((7, 0.45e-9), (8, 0.40e-9), (10, 0.35e-9)):
+        decide = probe_law(0.05 * (k - 8) + 0.6e-3, t0)
+        for cycle, offset in enumerate((-3e-3, -0.4e-3, 0.5e-3, 2e-3)):
+            value = 0.05 * (k - 8) + 0.6e-3 + offset
+            searches[k - 1].add(value, *decide(value), cycle)
+    assert comparator.prior_for(searches, 9) == pytest.approx((0.45e-9, TAU), rel=1e-2)
+    assert comparator.prior_for(searches, 11) == pytest.approx((0.35e-9, TAU), rel=1e-2)
 
 
 def test_expected_error_takes_the_mirror_then_the_neighbour():
@@ -370,7 +392,7 @@ class FakeSimulator:
         columns = {"time": time, "v(strobe)": edge(time, 11e-9), "v(vrefn)": np.full_like(time, 0.37),
                    "v(vrefp)": np.full_like(time, 0.83)}
         for k in range(1, 16):
-            columns[f"v(t{k})"] = np.full_like(time, 0.37 + 0.03 * k) + (time > 11.2e-9) * 0.05
+            columns[f"v(t{k})"] = np.full_like(time, 0.37 + 0.03 * k) + (time > 11.05e-9) * 0.05
             rising = edge(time, 11e-9 + 20e-12 * k)
             columns[f"v(p{k})"] = rising if self.signs[k - 1] > 0 else np.zeros_like(time)
             columns[f"v(n{k})"] = rising if self.signs[k - 1] < 0 else np.zeros_like(time)
@@ -387,11 +409,32 @@ def test_a_cycle_is_read_comparator_by_comparator(tmp_path):
     taps, decisions = probe._read(13e-9)
     assert [sign for sign, _ in decisions] == signs
     assert [delay for _, delay in decisions] == pytest.approx([20e-12 * k for k in range(1, 16)], abs=1e-13)
-    # taps are read before STROBE rises, not after the step at 11.2 ns
+    # taps are read 0.1 ns before STROBE rises, not after the step 50 ps after it
     assert taps[0] == pytest.approx(0.37) and taps[16] == pytest.approx(0.83)
     assert taps[1:16] == pytest.approx(0.37 + 0.03 * np.arange(1, 16))
     with pytest.raises(MeasureError):
         probe._read(14e-9)
+
+
+class RecordingSimulator:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, *lines):
+        self.lines += lines
+        return []
+
+
+def test_later_cycles_split_the_input_about_the_common_mode(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    probe = comparator.Probe(str(tmp_path), VDD, 20)
+    probe.simulator = RecordingSimulator()
+    probe._read = lambda stop: stop
+    assert probe.run(0.1) == pytest.approx(probe.start + probe.cycle)
+    assert probe.run(-0.03) == pytest.approx(probe.start + 2 * probe.cycle)
+    alters = [line for line in probe.simulator.lines if line.startswith("alter")]
+    assert alters == ["alter vinp dc = 0.650000000", "alter vinn dc = 0.550000000",
+                      "alter vinp dc = 0.585000000", "alter vinn dc = 0.615000000"]
 
 
 def test_main_needs_the_signoff_environment(monkeypatch):

@@ -30,10 +30,12 @@ def write_raw(path, names, rows, binary=True, declared=None):
 @pytest.mark.parametrize("binary", [True, False])
 def test_reads_both_formats(tmp_path, binary):
     path = tmp_path / "run.raw"
-    rows = [[0, 0.1, -1], [1e-9, 0.2, -2], [2e-9, 0.3, -3]]
+    # more points than vectors, so that a transposed read shows
+    rows = [[0, 0.1, -1], [1e-9, 0.2, -2], [2e-9, 0.3, -3], [3e-9, 0.4, -4]]
     write_raw(path, ["time", "v(xp)", "v(OUTP)"], rows, binary=binary)
     data = raw.read(path)
-    assert list(data["v(xp)"]) == pytest.approx([0.1, 0.2, 0.3])
+    assert list(data["time"]) == pytest.approx([0, 1e-9, 2e-9, 3e-9])
+    assert list(data["v(xp)"]) == pytest.approx([0.1, 0.2, 0.3, 0.4])
     assert raw.vector(data, "v(outp)")[2] == pytest.approx(-3)
 
 
@@ -58,6 +60,10 @@ def test_garbled_header_fails(tmp_path):
     write_raw(path, ["time", "v(a)"], [[0, 1], [1, 2]], declared=3)
     with pytest.raises(raw.RawError):
         raw.read(path)
+    # values enough for the three declared vectors, so only the listing is short
+    write_raw(path, ["time", "v(a)"], [[0, 1, 5], [1, 2, 6]], declared=3)
+    with pytest.raises(raw.RawError):
+        raw.read(path)
     path.write_bytes(b"not a raw file\n")
     with pytest.raises(raw.RawError):
         raw.read(path)
@@ -78,6 +84,8 @@ def test_sample_interpolates_and_refuses_outside():
     assert waveform.sample(time, value, [0.5, 1.5]) == pytest.approx([1.0, 3.0])
     with pytest.raises(ValueError):
         waveform.sample(time, value, [3.0])
+    with pytest.raises(ValueError):
+        waveform.sample(time, value, [-0.5, 1.0])
 
 
 def test_logic_uses_half_supply():

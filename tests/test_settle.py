@@ -93,6 +93,17 @@ def test_error_is_taken_6ns_after_the_last_decision():
     assert found == pytest.approx(np.array([[0.4e-3, -0.25e-3], [-0.7e-3, 0.15e-3]]), rel=1e-3)
 
 
+def test_tap_is_read_half_a_nanosecond_before_ph2_falls():
+    data, records = settle_run([case(9, 0.0, 0.0), case(6, 0.0, 0.0)])
+    time = data["time"]
+    # tap 6 steps up 0.3 mV between 1 ns and 0.5 ns before PH2 falls, while X_p stays put
+    end = records[1]["end"]
+    step = (time >= end - 0.75e-9) & (time < end + 1e-9)
+    data["v(xdut.xana.t6)"] = data["v(xdut.xana.t6)"] + np.where(step, 0.3e-3, 0.0)
+    found = settle.errors(data, VDD, records, 20)
+    assert found[1][0] == pytest.approx(-0.3e-3, rel=1e-3)
+
+
 @pytest.mark.parametrize("fs", [20, 30])
 def test_timeout_starts_a_case_whose_comparator_is_late(fs):
     tick = 1 / (16 * fs * 1e6)

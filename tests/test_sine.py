@@ -45,7 +45,7 @@ def test_figures_take_the_worst_of_each_in_either_order():
     # code 9 lies 65.3125 mV over 0.02 V; code 2 lies 87.1875 mV over -0.4 V;
     # the first two inputs lie within half a threshold step of zero
     rows = [(0.02, 9, 0.12), (-0.025, 7, -0.31), (-0.4, 2, 0.05)]
-    gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12], [30e-12, 200e-12, 1e-9]])
+    gaps = np.array([[40e-12, 300e-12, 1.2e-9], [-10e-12, 250e-12, 120e-12], [30e-12, 90e-12, 1e-9]])
     for order in (slice(None), slice(None, None, -1)):
         result = sine.figures(records_of(rows[order]), np.array([35e-12, 50e-12, 10e-12])[order],
                               np.array([2e-3, -5e-3, 40e-3])[order], gaps[order])
@@ -54,7 +54,7 @@ def test_figures_take_the_worst_of_each_in_either_order():
         assert result["aperture_ps"] == pytest.approx(50)
         assert result["held_lag_mv"] == pytest.approx(5)
         assert result["hold_lead_ps"] == pytest.approx(-10)
-        assert result["phase_gap_ps"] == pytest.approx(120)
+        assert result["phase_gap_ps"] == pytest.approx(90)
 
 
 def test_figures_use_each_conversions_span():

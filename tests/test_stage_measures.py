@@ -107,6 +107,16 @@ def test_conversions_read_each_quantity_at_its_instant():
     assert [(record["cal"], record["level"]) for record in records] == [(0, 0), (1, 3), (0, 0), (0, 0)]
 
 
+def test_residue_is_read_20_ps_before_ph2_falls():
+    # a residue that slews at 0.1 V/ns moves 2 mV in 20 ps
+    data = stage_run()
+    slew = 1e8 * data["time"]
+    data["v(outp)"] = 0.6 + slew / 2
+    data["v(outn)"] = 0.6 - slew / 2
+    for record in stage.conversions(data, VDD):
+        assert record["residue"] == pytest.approx(1e8 * (record["end"] - 20e-12), abs=1e-6)
+
+
 def test_conversions_skip_warmup_and_drop_an_unfinished_one():
     records = stage.conversions(stage_run(), VDD, skip=2)
     assert [record["code"] for record in records] == CODES[2:]
@@ -156,9 +166,9 @@ def test_settle_cycles_refuses_unsettled_or_short_runs():
         startup.settle_cycles([0.0] * 4)
 
 
-def powered_up(final_residue, final_code=9, span=0.5, count=startup.CONVERSIONS):
+def powered_up(final_residue, final_code=9, span=0.5, count=startup.CONVERSIONS, vin=0.1):
     """Records of a start-up: three wild conversions, then a constant residue and code."""
-    records = [dict(input=0.1, span=span, code=final_code, residue=final_residue) for _ in range(count)]
+    records = [dict(input=vin, span=span, code=final_code, residue=final_residue) for _ in range(count)]
     for index, wild in enumerate((0.6, -0.4, 0.2)):
         records[index] = dict(records[index], residue=wild, code=index)
     return records
@@ -184,6 +194,11 @@ def test_startup_tolerance_is_the_uncalibrated_offset_and_gain():
         startup.figures(powered_up(0.05 + sign * 0.0600))
         with pytest.raises(stage.MeasureError):
             startup.figures(powered_up(0.05 + sign * 0.0610))
+    # the same band where the input lies 6.25 mV below the level of its code 6
+    for sign in (1, -1):
+        startup.figures(powered_up(-0.05 + sign * 0.0600, final_code=6, vin=-0.1))
+        with pytest.raises(stage.MeasureError):
+            startup.figures(powered_up(-0.05 + sign * 0.0610, final_code=6, vin=-0.1))
 
 
 def test_dead_latched_or_stuck_stages_fail():
@@ -304,6 +319,16 @@ def test_worst_pair_reaches_the_bulk():
     assert (volts, name, pair) == (pytest.approx(1.65), "n.x2.xw.nsg13_lv_nmos", "gb")
 
 
+def test_worst_pair_takes_either_sign():
+    # the well sits above every other terminal, so each large difference is negative as listed
+    listing = "    9 : n.x3.xw.nsg13_lv_pmos d g s w x3.xw:sg13g2_lv_pmos_psp w= 1e-06 l= 1.3e-07\n"
+    time = np.array([0.0, 1.0])
+    data = {"time": time, "v(d)": np.array([0.0, 0.0]), "v(g)": np.array([0.2, 0.2]),
+            "v(s)": np.array([0.1, 0.1]), "v(w)": np.array([1.7, 1.7])}
+    volts, name, pair = terminals.worst(data, terminals.devices(listing))
+    assert (volts, name, pair) == (pytest.approx(1.7), "n.x3.xw.nsg13_lv_pmos", "db")
+
+
 def test_terminals_refuse_an_unpowered_run_or_missing_node():
     time = np.array([0.0, 1.0])
     found = terminals.devices(LISTING)
@@ -313,6 +338,14 @@ def test_terminals_refuse_an_unpowered_run_or_missing_node():
     dead = {"time": time, "v(vdd)": np.zeros(2), "v(y)": np.zeros(2), "v(a)": np.zeros(2)}
     with pytest.raises(stage.MeasureError):
         terminals.figures(dead, found, VDD)
+
+    # 1.0 V is short of 90% of the supply, 1.1 V is not
+    def powered(top):
+        return {"time": time, "v(vdd)": np.full(2, top), "v(y)": np.array([0.0, top]), "v(a)": np.array([top, 0.0])}
+    with pytest.raises(stage.MeasureError):
+        terminals.figures(powered(1.0), found, VDD)
+    assert terminals.figures(powered(1.1), found, VDD)["terminal_max_v"] == pytest.approx(1.1)
+
     del data["v(a)"]
     with pytest.raises(raw.RawError):
         terminals.figures(data, found, VDD)
