@@ -178,6 +178,17 @@ controller now keeps the levels until PH2 rises and the drivers time the gates
 two stages behind PH1H, so the gates open after the top plates. The schematic
 rdac, without the wiring, had not shown it.
 
+1.15 Dummies on the held copies of X
+------------------------------------
+
+A comparator's four hold switches are equal and open together, so their
+channel charge lands alike on the held copies of X and on the held
+references, and it cancels in the difference that the comparator compares.
+Half-size dummy switches on the two held copies of X, driven by the opposite
+line, put charge on two of the four nodes only. The worst threshold error
+without mismatch rose from 1.4 to 5.2 mV at tt (threshold bench, schematic),
+so the dummies were removed.
+
 2. Controller
 =============
 

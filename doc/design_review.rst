@@ -470,9 +470,11 @@ below. Each is repaired.
      - Output loads in the sub-ADC; the power figure says so.
      - README and datasheet
    * - Twelve one-line slips in measure/ passed all 36 tests.
-     - Tests with known answers for every measurement; the slips planted to
-       check them are listed in the commit that added them.
-     - Unit tests
+     - Tests with known answers for every measurement. Forty-six one-line
+       slips of the kinds found, in every measurement module, are applied to
+       a copy one at a time, and each must make a test fail; a slip that no
+       test catches is listed as a miss.
+     - Unit tests and the slip run (make slips)
    * - doc/results.py decided met or missed itself.
      - It takes each row's status from signoff's report.
      - Results table tests
