@@ -91,7 +91,7 @@ xcln   outn   0      cap_cmim w=16.3u l=16.3u
 * path has a source set from the transient, so the operating point keeps both
 * loops closed at DC; the first operating point, which only reads the ladder,
 * starts them from estimates. The paths are 1 TOhm in the transient and 10 MOhm for the
-* operating point and AC (open above 100 kHz), because the off switches leak
+* operating points and AC (open above 100 kHz), because the off switches leak
 * some pA and would pull a node held by 1 TOhm far from its transient level.
 etp    ptp1   0      outp   outn 0.5
 vdtp   ptp    ptp1   dc {dtp}
@@ -173,13 +173,22 @@ while const.index lt 4
   let target_mv = 1000 * residues[index]
   set target = "$&target_mv"
   alterparam vd = $&vdin
-  alterparam rpath = 1T
   reset
 
 * --------------------------------------------------------------------------
 * Transient to the PH2 state
 * --------------------------------------------------------------------------
+* The transient's operating point keeps the 10 MOhm paths, since with 1 TOhm
+* it failed at ss, 1.08 V and 85 C. They rise to 1 TOhm half a tick in, while
+* the samplers still hold X to the input.
+  let topen = tick / 2
+  stop when time > $&topen
   tran 100p $&tsample 0 400p
+  foreach path rdtp rdtn rdcp rdcn rdg rdxp rdxn
+    alter $path = 1e12
+  end
+  delete all
+  resume
   meas tran tp_tran   find v(tp)   at=$&tsample
   meas tran tn_tran   find v(tn)   at=$&tsample
   meas tran outp_tran find v(outp) at=$&tsample

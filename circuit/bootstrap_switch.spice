@@ -26,6 +26,7 @@ xdis   bottom ph1_b vss  vss   sg13_lv_nmos w=2u   l=0.13u ng=1
 * Track phase: put the capacitor across gate and source
 * ------------------------------------------------------------------------------
 xin    bottom gate vin   vin   sg13_lv_nmos w=2u   l=0.13u ng=1   $ bottom plate follows vin
+xpre   bottom ph1  vin   vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ holds the bottom plate up until xin is on
 xtop   gate  pgate top   top   sg13_lv_pmos w=4u   l=0.13u ng=2   $ charges 30 fF of gate in 50 ps
 xpon   pgate ph1   bottom vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ pulls pgate to the bottom plate
 xpoff  pgate ph1   vdd   vdd   sg13_lv_pmos w=1u   l=0.13u ng=1

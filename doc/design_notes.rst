@@ -189,6 +189,19 @@ line, put charge on two of the four nodes only. The worst threshold error
 without mismatch rose from 1.4 to 5.2 mV at tt (threshold bench, schematic),
 so the dummies were removed.
 
+1.16 Boot capacitor bottom plate below ground at turn-on
+---------------------------------------------------------
+
+At ff, 1.32 V and -10 C (stress bench, a crossed corner of make crossings)
+the sampler's xpon saw 1.6005 V from gate to source, over the 1.6 V terminal
+limit. When PH1S rises, xtop joins the boot capacitor to the switch gate
+before xin has joined the bottom plate to the input, so the 30 fF of gate is
+charged from the capacitor alone and both plates drop. The bottom plate went
+to -0.30 V while PH1S stood at 1.31 V. A 2 um NMOS (xpre) now joins the bottom
+plate to the input whenever PH1S is high, so the plate starts from the input
+level. The worst pair is then 1.568 V at that corner and 1.549 V at ff_hot,
+against 1.5645 V before (stress bench, schematic with the extracted rdac).
+
 2. Controller
 =============
 
@@ -413,3 +426,16 @@ Without the comparators' channel-charge compensation devices, which would
 have saved 60 of the stage's 843 transistors, the threshold bench gave 5.9 mV
 worst without mismatch at tt against 1.4 mV with them, mostly at the ends.
 They stay.
+
+3.15 Stability bench operating point at ss, 1.08 V and 85 C
+-----------------------------------------------------------
+
+At that crossed corner the transient's operating point failed (gmin and
+source stepping, then 'timestep too small' at the sampler's deep n-well
+diode), because the transient started with the 1 TOhm paths of section 3.13
+on nodes that every open switch leaves floating. The transient now starts
+with the 10 MOhm paths of the first operating point and raises them to
+1 TOhm half a tick in, while the samplers hold X to the input. The margins at
+tt moved by under 0.2 degrees (66.28 and 69.36 degrees for the differential
+and common-mode loops, stability bench, schematic with the extracted rdac),
+and at the crossed corner they are 71.0 and 71.8 degrees.
