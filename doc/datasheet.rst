@@ -30,10 +30,12 @@ the thermometer code, and enables one tap select a side. Its outputs reach the
 analog blocks only through CMOS drivers.
 
 All errors in this datasheet are given after the stage's gain and offset
-calibration, input-referred, unless a table says otherwise. Every figure comes
-from the schematic with estimated wire loads. No block is drawn yet, and the
-real-number model of the stage is not built yet, so no figure comes from an
-extracted layout or from the model.
+calibration, input-referred, unless a table says otherwise. rdac, the ladder
+with its tap and calibration gates, is drawn, and every stage bench simulates
+its capacitance extraction. The other blocks are simulated from their
+schematics, so each figure comes from the schematic with the extracted rdac.
+The real-number model of the stage is not built yet, so no figure comes from
+the model.
 
 2. Ports
 ========
@@ -70,8 +72,9 @@ ff_hot     ff       1.32     85      best case (res, cap)
 =========  =======  =======  ======  =====================================
 
 The benches drive the input through 50 Ohm per side and the references through
-20 Ohm each. The clock is a sine, squared by the controller's input bridge.
-Each output carries 0.4 pF (cap_cmim), the back end's load, at all times.
+20 Ohm each. The clock is a digital source at 16 times the sample rate on the
+controller's input, so its edges reach the controller on time. Each output
+carries 0.4 pF (cap_cmim), the back end's load, at all times.
 
 4. Timing
 =========
@@ -82,8 +85,10 @@ self-timed from the comparators' dual-rail outputs.
 ============  ======================================================================
 Tick          Event
 ============  ======================================================================
-0             PH1 and PH1E rise, X tracks the input, top plates and OTA are reset
-7             PH1E falls and freezes the charge on Cs, the sampler opens after it
+0             PH1, PH1E and PH1H rise, X tracks the input, top plates and OTA are
+              reset, each comparator copies X and its two taps
+7             PH1E falls and freezes the charge on Cs, the hold line falls about
+              75 ps later, and the samplers open 130 to 190 ps after that
 7.5           PH2 and STROBE rise
 decision      SEL and BOOST are enabled when all 15 comparators are done
 9             timeout, undecided comparators read as 0

@@ -439,3 +439,18 @@ with the 10 MOhm paths of the first operating point and raises them to
 tt moved by under 0.2 degrees (66.28 and 69.36 degrees for the differential
 and common-mode loops, stability bench, schematic with the extracted rdac),
 and at the crossed corner they are 71.0 and 71.8 degrees.
+
+3.16 Held error read on the wrong comparator
+--------------------------------------------
+
+The sine bench first compared, in every conversion, the held inputs of the
+comparator whose threshold lay nearest the input with X and the taps at
+PH1E's fall. Away from its threshold a comparator's held copy of X carries
+switch charge that its held references match, so that error said little
+about any decision. The bench now reports comparator 8's held copy of X,
+where the hold line falls, against X where PH1E falls, in the conversions
+within half a threshold step of comparator 8's threshold, where the input
+moves fastest: 2.53 mV at tt and 2.89 mV at 30 MS/s (sine bench, commit
+2706356, schematic with the extracted rdac). That is the input's slope over
+the 100 ps from PH1E's fall to the hold line's. The comparator bench, with DC
+inputs, cannot see this lag, and the sine run's code distance includes it.

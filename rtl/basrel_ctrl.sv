@@ -112,7 +112,8 @@ module basrel_ctrl (
   end
 
   // PH1E and PH1H leave the controller with PH1. Their drivers give PH1E its
-  // lead and make PH1H wait for the samplers to open.
+  // lead and drop the hold line after the top plates open and before the
+  // samplers do.
   assign ph1e = ph1;
   assign ph1h = ph1;
 
