@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -44,6 +45,18 @@ MAX_UNDECIDED = 3
 # the hold line falls (top plates, tap gates, the other comparators' hold
 # switches), and a group's X pair lacks most of it, so one group is the default.
 GROUPS = 1
+# Series probes (--series) put every comparator behind two ideal sources of its
+# own on the one X pair, so every cycle advances all fifteen searches: 6 to 9
+# probe cycles and 1.1 to 1.6 CPU minutes a sample in place of 35 to 52 and 4
+# to 6.7. Against one shared input (schematic with the extracted rdac) the
+# thresholds moved by up to 3.4 mV at tt, 3.1 mV at ff_hot and 0.6 mV at
+# ss_cold without mismatch, and by up to 3.0 and 1.7 mV on mismatch samples 1
+# and 2 at tt, mostly outwards and beyond the 1 mV resolution. At reltol 1e-4
+# the shift at tt was still up to 2.1 mV. The cause is in the deck's notes, and
+# the shared input stays the default.
+SERIES = False
+# sampled input with series probes, in volts, or "median" of the active probes
+LEVEL = 0.0
 # Cycles at zero input after the operating point. The thresholds after one
 # agreed within 1 mV with those after six (tt), since the top plates are reset
 # every cycle whatever the common-mode loop holds.
@@ -433,15 +446,8 @@ def _statements(text):
     return statements
 
 
-def grouped_subadc(text, members, name="subadc_groups"):
-    """The product's sub-ADC netlist with each comparator on its group's X pair.
-
-    Every line but the subcircuit's header and end and the X nodes of the
-    comparator instances is kept as written, so the bench follows the product.
-    The first group keeps xp and xn, and with them the X wire estimates.
-    """
-    check_groups(members)
-    group_of = {k: group for group, ks in enumerate(members) for k in ks}
+def _parse_subadc(text):
+    """Lines, header statement, ports, end line and comparator lines by index of a sub-ADC netlist."""
     lines = text.splitlines()
     header = end = None
     found = {}
@@ -468,6 +474,27 @@ def grouped_subadc(text, members, name="subadc_groups"):
         raise MeasureError(f"the sub-ADC holds comparators {sorted(found)}, not 1 to {COMPARATORS}")
     if ports[:2] != ["xp", "xn"]:
         raise MeasureError(f"the sub-ADC's first ports are {ports[:2]}, not xp and xn")
+    return lines, header, ports, end, found
+
+
+def _rewire(line, k, positive, negative):
+    """A comparator line with its X inputs on the given nodes."""
+    line, count = re.subn(r"^(\S+\s+)xp(\s+)xn(?=\s)", rf"\g<1>{positive}\g<2>{negative}", line)
+    if count != 1:
+        raise MeasureError(f"comparator {k} does not start with xp and xn on its first line")
+    return line
+
+
+def grouped_subadc(text, members, name="subadc_groups"):
+    """The product's sub-ADC netlist with each comparator on its group's X pair.
+
+    Every line but the subcircuit's header and end and the X nodes of the
+    comparator instances is kept as written, so the bench follows the product.
+    The first group keeps xp and xn, and with them the X wire estimates.
+    """
+    check_groups(members)
+    group_of = {k: group for group, ks in enumerate(members) for k in ks}
+    lines, header, ports, end, found = _parse_subadc(text)
 
     extra = " ".join(node for group in range(1, len(members)) for node in x_nodes(group))
     first, count = re.subn(r"^(\.subckt\s+)subadc(\s+xp\s+xn)(?=\s)", rf"\g<1>{name}\g<2>{' ' if extra else ''}{extra}",
@@ -483,14 +510,74 @@ def grouped_subadc(text, members, name="subadc_groups"):
         elif number == end:
             out.append(f".ends {name}")
         elif number in at_line:
-            positive, negative = x_nodes(group_of[at_line[number]])
-            line, count = re.subn(r"^(\S+\s+)xp(\s+)xn(?=\s)", rf"\g<1>{positive}\g<2>{negative}", line)
-            if count != 1:
-                raise MeasureError(f"comparator {at_line[number]} does not start with xp and xn on its first line")
-            out.append(line)
+            out.append(_rewire(line, at_line[number], *x_nodes(group_of[at_line[number]])))
         else:
             out.append(line)
     return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Series probes
+# ------------------------------------------------------------------------------
+
+def probe_nodes(k):
+    """X inputs of comparator k behind its series sources."""
+    return f"xp_probe{k}", f"xn_probe{k}"
+
+
+def source_names(k):
+    """The two series sources of comparator k, positive side first."""
+    return f"vprobep{k}", f"vproben{k}"
+
+
+def check_offsets(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (COMPARATORS,) or not np.all(np.isfinite(offsets)):
+        raise MeasureError(f"{offsets.size} probe offsets, not {COMPARATORS} finite values")
+    return offsets
+
+
+def probed_subadc(text, offsets, name="subadc_probed"):
+    """The product's sub-ADC netlist with each comparator behind its own pair of series sources.
+
+    Comparator k sees xp + offsets[k - 1] / 2 and xn - offsets[k - 1] / 2,
+    so it compares X_p - X_n + offsets[k - 1]. Everything else stays on the
+    one X pair as in the product.
+    """
+    offsets = check_offsets(offsets)
+    lines, header, ports, end, found = _parse_subadc(text)
+    words = set(re.findall(r"[\w.]+", text.lower()))
+    taken = [node for k in found for node in probe_nodes(k) + source_names(k) if node in words]
+    if taken:
+        raise MeasureError(f"the sub-ADC already uses {taken[0]}")
+    first, count = re.subn(r"^(\.subckt\s+)subadc(?=\s)", rf"\g<1>{name}", lines[header[0]], flags=re.I)
+    if count != 1:
+        raise MeasureError("the sub-ADC's header does not open with its name")
+
+    at_line = {number: k for k, number in found.items()}
+    out = []
+    for number, line in enumerate(lines):
+        if number == header[0]:
+            out.append(first)
+        elif number == end:
+            out.append(f".ends {name}")
+        elif number in at_line:
+            k = at_line[number]
+            positive, negative = probe_nodes(k)
+            half = offsets[k - 1] / 2
+            out += [f"{source_names(k)[0]:<10} {positive:<12} {'xp':<12} dc {half:.9f}",
+                    f"{source_names(k)[1]:<10} {'xn':<12} {negative:<12} dc {half:.9f}",
+                    _rewire(line, k, positive, negative)]
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def offset_alters(offsets, instance="xadc"):
+    """alter lines that set every comparator's series sources to half its offset."""
+    offsets = check_offsets(offsets)
+    return [f"alter v.{instance}.{name} dc = {offset / 2:.9f}"
+            for k, offset in enumerate(offsets, start=1) for name in source_names(k)]
 
 
 # ------------------------------------------------------------------------------
@@ -503,7 +590,7 @@ def timing(fs_msps):
     return tick, START_TICKS * tick, CYCLE_TICKS * tick
 
 
-def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_inputs, members, subadc=None):
+def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_inputs, members, subadc=None, offsets=None):
     """The stage around the comparators up to their decision, one X pair a group, each with its DC input.
 
     Each group has its own input sources, samplers, MDAC capacitors and
@@ -517,12 +604,31 @@ def deck(header, netlist, vdd, fs_msps, vrefp, vrefn, vcm, first_inputs, members
     top plates about 0.18 ns later, after the hold line has fallen. A copy of
     the PH1 and PH1E drivers for each group keeps the stage's order, but then
     the thresholds moved outwards by up to 8 mV at tt in place of 2.4 mV.
+
+    offsets puts every comparator behind its own series sources on the one
+    X pair (probed_subadc), which needs a single group. Each comparator then
+    holds its own probe, so the other comparators' hold switches put the
+    channel charge of their own thresholds onto X as the hold line falls, in
+    place of that of the input under test. With all the others set to
+    comparator 13's input, its threshold at ff_hot came back to 283.9 mV
+    against 283.7 mV with one shared input, while with each of them 50 mV
+    past its own threshold, on the side it decides with the shared input, it
+    stayed at 286.3 mV (286.7 mV with series probes). The level of X itself hardly matters: sampling X at 290 mV
+    in place of 0 moved fourteen thresholds by at most 0.23 mV (tt), though
+    comparator 8 moved by 3.3 mV, which is not explained. One X pair carries
+    one sum of hold switch charge a cycle, so no sampled level or split of
+    the offsets gives every comparator the sum it has at its own threshold.
     """
     check_groups(members)
     if len(first_inputs) != len(members):
         raise MeasureError(f"{len(first_inputs)} inputs for {len(members)} groups")
+    if offsets is not None and len(members) != 1:
+        raise MeasureError(f"series probes need one X pair, not {len(members)}")
     with open(subadc or os.path.join(ROOT, "circuit", "subadc.spice")) as handle:
-        subadc_text = grouped_subadc(handle.read(), members)
+        if offsets is None:
+            model, subadc_text = "subadc_groups", grouped_subadc(handle.read(), members)
+        else:
+            model, subadc_text = "subadc_probed", probed_subadc(handle.read(), offsets)
     tick, start, cycle = timing(fs_msps)
     strobe_at = start + (SAMPLE_TICKS + GAP_TICKS) * tick
     taps = " ".join(f"t{k}" for k in range(1, 16))
@@ -583,7 +689,7 @@ xdrv      ph1_in ph1_in ph1_in ph1_in ph2_in strobe_in 0 0 0 0 0 0 ph1s ph1s_b p
 xdac      vrefp vrefn {taps} xp xn {gates}
 +         cgp7 cgp8 cgp9 cgn7 cgn8 cgn9 cgbp7 cgbp8 cgbp9 cgbn7 cgbn8 cgbn9 vdd 0 rdac
 xadc      {x_all} {taps} ph1h strobe
-+         {positive} {negative} vdd 0 subadc_groups
++         {positive} {negative} vdd 0 {model}
 {nl.join(core(0) + others)}
 
 * 10 GOhm from every node to ground gives the nodes that float at DC a path for
@@ -653,13 +759,22 @@ class Simulator:
 
 
 class Probe:
-    """The stage in one ngspice run, one cycle a probe input for each group."""
+    """The stage in one ngspice run, one cycle a probe input for each group.
 
-    def __init__(self, folder, vdd, fs_msps, members=None):
+    With series set every comparator is a group of its own, and all sit on
+    one X pair sampled at level (or at the median of the active probes),
+    each behind the series sources that make up the rest of its input.
+    """
+
+    def __init__(self, folder, vdd, fs_msps, members=None, series=False, level=LEVEL):
         self.folder = folder
         self.vdd = vdd
         self.fs_msps = fs_msps
-        self.groups = groups() if members is None else members
+        self.series = series
+        self.level = level
+        if series and members is not None and members != groups(COMPARATORS):
+            raise MeasureError("series probes make every comparator a group of its own")
+        self.groups = groups(COMPARATORS if series else GROUPS) if members is None else members
         check_groups(self.groups)
         self.vcm = float(os.environ.get("SIGNOFF_VCM", "0.6"))
         _, self.start, self.cycle = timing(fs_msps)
@@ -678,16 +793,27 @@ class Probe:
         if self.simulator:
             self.simulator.close()
 
-    def run(self, values):
+    def split(self, values, active=None):
+        """Inputs of the X pairs and the comparators' series offsets, None without series probes."""
+        if not self.series:
+            return values, None
+        if self.level == "median":
+            level = float(np.median([values[group] for group in active] if active else values))
+        else:
+            level = float(self.level)
+        return [level], np.array(values) - level
+
+    def run(self, values, active=None):
         """Sample each group's value in the next cycle; return the taps and every comparator's decision."""
         values = [float(value) for value in values]
         if len(values) != len(self.groups):
             raise MeasureError(f"{len(values)} probe inputs for {len(self.groups)} groups")
+        inputs, offsets = self.split(values, active)
         stop = self.start + (self.count + 1) * self.cycle
         if self.simulator is None:
             text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], self.vdd, self.fs_msps,
                         float(os.environ.get("SIGNOFF_VREFP", "0.85")), float(os.environ.get("SIGNOFF_VREFN", "0.35")),
-                        self.vcm, values, self.groups)
+                        self.vcm, inputs, groups(1) if self.series else self.groups, offsets=offsets)
             with open(os.path.join(self.folder, "probe.sp"), "w") as handle:
                 handle.write(text)
             self.simulator = Simulator("probe.sp", self.folder)
@@ -699,9 +825,11 @@ class Probe:
             # The inputs step as PH1 rises, where the clock edge breaks the
             # timestep anyway, and settle through the opening samplers.
             alters = []
-            for group, value in enumerate(values):
+            for group, value in enumerate(inputs):
                 alters += [f"alter vinp{suffix(group)} dc = {self.vcm + value / 2:.9f}",
                            f"alter vinn{suffix(group)} dc = {self.vcm - value / 2:.9f}"]
+            if offsets is not None:
+                alters += offset_alters(offsets)
             self.simulator.command("delete all", f"stop when time = {stop:.9e}", *alters, "resume")
         self.count += 1
         return self._read(stop)
@@ -746,8 +874,9 @@ def measure(probe, log):
     Each group searches its comparators one after another, and every cycle
     adds the group's input, with each member's decision, to the members'
     searches. A group that is done keeps its last input and is no longer
-    read. Returns the searches, the taps of every cycle and the count of
-    undecided decisions read.
+    read. With series probes every comparator is a group of its own, so all
+    fifteen searches advance in every cycle. Returns the searches, the taps
+    of every cycle and the count of undecided decisions read.
     """
     members = probe.groups
     check_groups(members)
@@ -785,7 +914,7 @@ def measure(probe, log):
         # comparators like this one while its search runs.
         for group in active:
             values[group] = searches[current[group] - 1].next_input(prior_for(searches, current[group]))
-        cycle_taps, decisions = probe.run(values)
+        cycle_taps, decisions = probe.run(values, active)
         if len(decisions) != COMPARATORS:
             raise MeasureError(f"a cycle gave {len(decisions)} decisions, not {COMPARATORS}")
         taps.append(cycle_taps)
@@ -826,12 +955,42 @@ def summary(searches, taps):
     return np.array(thresholds), np.array(differences), np.array(widths)
 
 
+def level_argument(text):
+    """--level in millivolts, or median."""
+    if text == "median":
+        return text
+    try:
+        value = float(text) * 1e-3
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is neither millivolts nor median") from None
+    if not np.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a level")
+    return value
+
+
+def cpu_minutes():
+    """User and system time of this process and its finished children (ngspice)."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))) / 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator thresholds of the Basrel stage")
+    parser.add_argument("--shared", dest="series", action="store_false", default=SERIES,
+                        help="one probe input for all comparators of a group, searched one after another"
+                             + ("" if SERIES else " (default)"))
+    parser.add_argument("--series", dest="series", action="store_true",
+                        help="every comparator behind its own series sources, all searched in every cycle"
+                             + (" (default)" if SERIES else " (for comparison runs only)"))
     parser.add_argument("--groups", type=int, default=GROUPS,
-                        help=f"groups of comparators probed at once, each on its own X pair (default {GROUPS}; "
-                             "more are for comparison runs only)")
+                        help=f"with --shared, groups of comparators probed at once, each on its own X pair "
+                             f"(default {GROUPS}; more are for comparison runs only)")
+    parser.add_argument("--level", type=level_argument, default=LEVEL,
+                        help="with series probes, the sampled input in mV, or median for the median of the "
+                             f"active probes (default {LEVEL * 1e3 if LEVEL != 'median' else LEVEL})")
     args = parser.parse_args(argv)
+    if args.series and args.groups != 1:
+        parser.error("--groups needs --shared: series probes keep one X pair")
     vdd = stage.supply()
     fs_msps = float(os.environ.get("SIGNOFF_FS_MSPS", "20"))
     folder = os.environ.get("SIGNOFF_DIR")
@@ -839,7 +998,8 @@ def main(argv=None):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     try:
-        with Probe(folder, vdd, fs_msps, groups(args.groups)) as probe, \
+        members = groups(COMPARATORS if args.series else args.groups)
+        with Probe(folder, vdd, fs_msps, members, args.series, args.level) as probe, \
                 open(os.path.join(folder, "probes.txt"), "w") as log:
             searches, taps, undecided = measure(probe, log)
     except MeasureError as error:
@@ -851,6 +1011,13 @@ def main(argv=None):
     for search, threshold, difference, error, width in zip(searches, thresholds, differences, errors, widths):
         print(f"# comparator {search.index:2d}: threshold {threshold * 1e3:+9.3f} mV, taps {difference * 1e3:+9.3f} mV, "
               f"error {error * 1e3:+7.3f} mV, bracket {width * 1e3:.2f} mV, {len(search.targets)} probes")
+    if not args.series:
+        mode = f"shared input on {args.groups} X pair(s)"
+    elif args.level == "median":
+        mode = "series probes, X at the median of the active probes"
+    else:
+        mode = f"series probes, X at {args.level * 1e3:g} mV"
+    print(f"# {mode}, {cpu_minutes():.2f} CPU minutes (bench and ngspice, user and system)")
     stage.report({"threshold_error_mv": worst_mv(errors), "resolution_mv": max(widths) * 1e3,
                   "probe_cycles": len(taps), "undecided": undecided})
 

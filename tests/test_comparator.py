@@ -430,7 +430,7 @@ class FakeProbe:
         self.stuck = stuck
         self.calls = []
 
-    def run(self, values):
+    def run(self, values, active=None):
         assert len(values) == len(self.groups)
         self.calls.append(list(values))
         decisions = []
@@ -515,8 +515,8 @@ def test_a_probe_that_hangs_on_the_threshold_is_confirmed_from_either_side():
 
 def test_a_cycle_without_every_decision_fails():
     class Short(FakeProbe):
-        def run(self, values):
-            taps, decisions = super().run(values)
+        def run(self, values, active=None):
+            taps, decisions = super().run(values, active)
             return taps, decisions[:14] if len(self.calls) > comparator.WARMUP_CYCLES else decisions
 
     with pytest.raises(MeasureError, match="14 decisions"):
@@ -769,3 +769,314 @@ def test_main_needs_the_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError):
         comparator.main([])
+
+
+# ------------------------------------------------------------------------------
+# Series probes
+# ------------------------------------------------------------------------------
+
+STEPS = (np.arange(1, 16) - 8) * 0.0568 + np.linspace(-2e-3, 3e-3, 15)
+
+
+def source_lines(text):
+    """Series sources of a probed sub-ADC by name, as name, nodes and value."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"vprobe[pn]\d+\s", line):
+            name, positive, negative, dc, value = line.split()
+            assert dc == "dc"
+            found[name] = (positive, negative, float(value))
+    return found
+
+
+def test_probed_subadc_puts_each_comparator_behind_its_own_sources():
+    ports, comparators, others = split_subadc(SUBADC)
+    text = comparator.probed_subadc(SUBADC, STEPS)
+    new_ports, new_comparators, new_others = split_subadc(text)
+    assert new_ports == ports
+    assert text.count(".subckt subadc_probed xp xn t1 ") == 1 and text.count(".ends subadc_probed") == 1
+    for k in range(1, 16):
+        old, new = comparators[k], new_comparators[k]
+        assert new[1:3] == [f"xp_probe{k}", f"xn_probe{k}"]
+        assert new[:1] + new[3:] == old[:1] + old[3:]
+    sources = source_lines(text)
+    assert len(sources) == 30
+    for k, step in enumerate(STEPS, start=1):
+        # xp_probe = xp + e/2 and xn_probe = xn - e/2
+        assert sources[f"vprobep{k}"] == (f"xp_probe{k}", "xp", pytest.approx(step / 2, abs=1e-9))
+        assert sources[f"vproben{k}"] == ("xn", f"xn_probe{k}", pytest.approx(step / 2, abs=1e-9))
+    assert sources["vprobep15"][2] == pytest.approx(0.2003, abs=1e-9)
+    assert [line for line in new_others if not line.startswith((".ends", "vprobe"))] == \
+        [line for line in others if not line.startswith(".ends")]
+    assert "cw_xp     xp     vss  20f" in text
+
+
+def test_probed_subadc_places_each_pair_of_sources_before_its_comparator():
+    lines = comparator.probed_subadc(SUBADC, np.zeros(15)).splitlines()
+    for k in range(1, 16):
+        at = next(number for number, line in enumerate(lines) if line.startswith(f"xcmp{k} "))
+        assert lines[at - 2].split()[0] == f"vprobep{k}" and lines[at - 1].split()[0] == f"vproben{k}"
+
+
+def test_probed_subadc_follows_continuation_lines():
+    text = comparator.probed_subadc(toy().replace("xcmp9 xp xn", "xcmp9 xp xn $ middle\n+ "), np.zeros(15))
+    _, comparators, _ = split_subadc(text)
+    assert comparators[9][1:3] == ["xp_probe9", "xn_probe9"]
+    assert comparators[8][1:3] == ["xp_probe8", "xn_probe8"]
+
+
+@pytest.mark.parametrize("text", [toy(skip=7), toy(extra="xcmp3 xp xn t3 t13 hg hg_b strobe p n vdd vss comparator"),
+                                  toy(nodes="xn xp"), toy().replace(".subckt subadc", ".subckt sub"),
+                                  toy().replace(".ends subadc\n", ""),
+                                  toy().replace(".subckt subadc xp xn", ".subckt subadc xn xp"),
+                                  toy().replace("xcmp4 xp xn", "xcmp4\n+ xp xn"),
+                                  toy().replace("cw_xp xp vss", "cw_xp xp_probe4 vss"),
+                                  toy().replace("cw_xp xp vss 20f", "vprobep3 xp vss 0")])
+def test_probed_subadc_refuses_a_netlist_it_cannot_follow(text):
+    with pytest.raises(MeasureError):
+        comparator.probed_subadc(text, np.zeros(15))
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(14), np.zeros(16), np.r_[np.zeros(14), np.nan]])
+def test_probed_subadc_needs_one_finite_offset_a_comparator(offsets):
+    with pytest.raises(MeasureError):
+        comparator.probed_subadc(SUBADC, offsets)
+    with pytest.raises(MeasureError):
+        comparator.offset_alters(offsets)
+
+
+def test_offset_alters_set_both_sources_to_half_the_offset():
+    alters = comparator.offset_alters(STEPS)
+    assert len(alters) == 30
+    assert alters[:2] == [f"alter v.xadc.vprobep1 dc = {STEPS[0] / 2:.9f}", f"alter v.xadc.vproben1 dc = {STEPS[0] / 2:.9f}"]
+    assert alters[-2:] == [f"alter v.xadc.vprobep15 dc = {STEPS[14] / 2:.9f}",
+                           f"alter v.xadc.vproben15 dc = {STEPS[14] / 2:.9f}"]
+    assert "alter v.xadc.vprobep8 dc = 0.000250000" in alters
+    assert comparator.offset_alters(np.full(15, -0.01))[5] == "alter v.xadc.vproben3 dc = -0.005000000"
+
+
+def probed_deck(level=0.0, offsets=STEPS):
+    return comparator.deck("header.spice", "cells.spice", 1.2, 20, 0.85, 0.35, 0.6, [level], comparator.groups(1),
+                           offsets=offsets)
+
+
+def test_probed_deck_keeps_one_x_pair_with_everything_on_it():
+    text = probed_deck(0.02)
+    assert instances(text) == ["xdrv", "xsmpp", "xsmpn", "xdac", "xadc", "xloadp", "xloadn", "xcore"]
+    joined = re.sub(r"\n\+", " ", text)
+    nodes = re.search(r"^xadc\s+(.*)$", joined, re.M).group(1).split()
+    assert nodes[:3] == ["xp", "xn", "t1"] and nodes[-1] == "subadc_probed"
+    assert ".subckt subadc_probed xp xn t1 " in text and "subadc_groups" not in text
+    assert re.search(r"^vinp\s+inp_src\s+0\s+dc 0.610000000$", text, re.M)
+    assert re.search(r"^vinn\s+inn_src\s+0\s+dc 0.590000000$", text, re.M)
+    assert source_lines(text)["vproben4"][2] == pytest.approx(STEPS[3] / 2, abs=1e-9)
+    assert "xp_2" not in text
+
+
+def test_probed_deck_needs_one_x_pair():
+    with pytest.raises(MeasureError, match="one X pair"):
+        comparator.deck("header.spice", "cells.spice", 1.2, 20, 0.85, 0.35, 0.6, INPUTS, comparator.groups(5),
+                        offsets=STEPS)
+    with pytest.raises(MeasureError):
+        probed_deck(offsets=STEPS[:14])
+
+
+def series_probe(tmp_path, level=0.0):
+    probe = comparator.Probe(str(tmp_path), VDD, 20, series=True, level=level)
+    probe.simulator = RecordingSimulator()
+    probe._read = lambda stop: stop
+    return probe
+
+
+def test_series_probe_makes_every_comparator_a_group(tmp_path):
+    probe = comparator.Probe(str(tmp_path), VDD, 20, series=True)
+    assert probe.groups == [[k] for k in range(1, 16)]
+    assert comparator.Probe(str(tmp_path), VDD, 20).groups == [list(range(1, 16))]
+    with pytest.raises(MeasureError):
+        comparator.Probe(str(tmp_path), VDD, 20, comparator.groups(5), series=True)
+
+
+def test_series_split_takes_the_level_from_the_input(tmp_path):
+    values = list(STEPS)
+    inputs, offsets = series_probe(tmp_path, 0.01).split(values)
+    assert inputs == [0.01]
+    assert offsets == pytest.approx(STEPS - 0.01, abs=1e-15)
+    inputs, offsets = series_probe(tmp_path, "median").split(values)
+    assert inputs == [pytest.approx(STEPS[7])]
+    assert offsets[7] == 0.0 and offsets[14] == pytest.approx(STEPS[14] - STEPS[7])
+    # the median of the active probes only
+    inputs, _ = series_probe(tmp_path, "median").split(values, [10, 11, 12])
+    assert inputs == [pytest.approx(STEPS[11])]
+    shared = comparator.Probe(str(tmp_path), VDD, 20)
+    assert shared.split([0.1]) == ([0.1], None)
+
+
+def test_series_probe_alters_the_input_and_every_source(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    probe = series_probe(tmp_path, 0.004)
+    assert probe.run(list(STEPS)) == pytest.approx(probe.start + probe.cycle)
+    alters = [line for line in probe.simulator.lines if line.startswith("alter")]
+    assert alters[:2] == ["alter vinp dc = 0.602000000", "alter vinn dc = 0.598000000"]
+    assert alters[2:] == comparator.offset_alters(STEPS - 0.004)
+    assert probe.simulator.lines[-1] == "resume"
+    with pytest.raises(MeasureError, match="14 probe inputs for 15 groups"):
+        probe.run(list(STEPS[:14]))
+
+
+class LevelProbe(FakeProbe):
+    """FakeProbe with series probes: the median level is taken over the active probes it is given."""
+
+    def __init__(self, offsets, **options):
+        super().__init__(offsets, members=comparator.groups(15), **options)
+        self.actives = []
+
+    def run(self, values, active=None):
+        self.actives.append(active)
+        return super().run(values, active)
+
+
+def test_series_search_confirms_all_fifteen_in_few_cycles():
+    probe = LevelProbe(OFFSETS)
+    searches, taps, undecided = comparator.measure(probe, io.StringIO())
+    thresholds, differences, widths = comparator.summary(searches, taps)
+    assert np.abs(thresholds - probe.thresholds).max() <= comparator.RESOLUTION / 2
+    assert np.all(widths <= comparator.RESOLUTION)
+    assert len(taps) <= 10
+    assert len(taps) == len(probe.calls) - comparator.WARMUP_CYCLES
+    assert max(len(search.inputs) for search in searches) == len(taps)
+    # every search starts in the first cycle, at its own taps
+    cycles = probe.calls[comparator.WARMUP_CYCLES:]
+    assert cycles[0] == pytest.approx(probe.thresholds - OFFSETS)
+    assert probe.actives[comparator.WARMUP_CYCLES] == list(range(15))
+    assert probe.actives[:comparator.WARMUP_CYCLES] == [None] * comparator.WARMUP_CYCLES
+
+
+def test_a_finished_series_search_keeps_its_last_probe_and_is_no_longer_read():
+    probe = LevelProbe(OFFSETS)
+    searches, taps, _ = comparator.measure(probe, io.StringIO())
+    cycles = probe.calls[comparator.WARMUP_CYCLES:]
+    actives = probe.actives[comparator.WARMUP_CYCLES:]
+    for k, search in enumerate(searches, start=1):
+        read = len(search.inputs)
+        assert search.cycles == list(range(read))
+        assert search.inputs == [cycle[k - 1] for cycle in cycles[:read]]
+        assert all(cycle[k - 1] == cycles[read - 1][k - 1] for cycle in cycles[read:])
+        assert [k - 1 in active for active in actives] == [True] * read + [False] * (len(cycles) - read)
+    assert len({len(search.inputs) for search in searches}) > 1
+
+
+def test_series_search_fails_on_a_dead_or_stuck_comparator():
+    with pytest.raises(MeasureError, match="comparator 4 never decided"):
+        comparator.measure(LevelProbe(np.full(15, 1e-3), dead=4), io.StringIO())
+    with pytest.raises(MeasureError, match="comparator 12 decides the same way"):
+        comparator.measure(LevelProbe(np.full(15, 1e-3), stuck=12), io.StringIO())
+
+
+def test_series_search_keeps_its_count_checks(monkeypatch):
+    class Short(LevelProbe):
+        def run(self, values, active=None):
+            taps, decisions = super().run(values, active)
+            return taps, decisions[:14] if len(self.calls) > comparator.WARMUP_CYCLES + 3 else decisions
+
+    with pytest.raises(MeasureError, match="14 decisions"):
+        comparator.measure(Short(OFFSETS), io.StringIO())
+
+    add = comparator.Threshold.add
+    lost = []
+
+    def lossy(self, value, sign, delay, cycle):
+        if self.index == 6 and cycle == 2 and not lost:
+            lost.append(cycle)
+            return
+        add(self, value, sign, delay, cycle)
+
+    with monkeypatch.context() as patch:
+        patch.setattr(comparator.Threshold, "add", lossy)
+        with pytest.raises(MeasureError, match="comparator 6 has"):
+            comparator.measure(LevelProbe(OFFSETS), io.StringIO())
+    assert lost == [2]
+
+    monkeypatch.setattr(comparator, "MAX_CYCLES", 5)
+    with pytest.raises(MeasureError, match="after 5 probe cycles"):
+        comparator.measure(LevelProbe(OFFSETS), io.StringIO())
+
+
+def test_the_series_log_has_one_aim_a_comparator():
+    log = io.StringIO()
+    _, taps, _ = comparator.measure(LevelProbe(OFFSETS), log)
+    rows = log.getvalue().splitlines()
+    assert len(rows) == len(taps)
+    first = rows[0].split()
+    assert first[1:31:2] == [str(k) for k in range(1, 16)]
+    assert len(first) == 1 + 30 + 1 + 30
+
+
+@pytest.mark.parametrize("text, value", [("0", 0.0), ("-2.5", -2.5e-3), ("12", 12e-3), ("median", "median")])
+def test_level_is_given_in_millivolts_or_as_median(text, value):
+    assert comparator.level_argument(text) == value
+
+
+@pytest.mark.parametrize("text", ["mean", "nan", "inf", ""])
+def test_level_refuses_anything_else(text):
+    with pytest.raises(Exception):
+        comparator.level_argument(text)
+
+
+def test_main_passes_the_mode_to_the_probe(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
+                        ("SIGNOFF_NETLIST", "n")):
+        monkeypatch.setenv(name, value)
+    made = []
+
+    class Made(FakeProbe):
+        def __init__(self, folder, vdd, fs_msps, members, series, level):
+            made.append((members, series, level))
+            FakeProbe.__init__(self, OFFSETS, members=members)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *_):
+            pass
+
+    monkeypatch.setattr(comparator, "Probe", Made)
+    comparator.main([])
+    assert made[-1] == (comparator.groups(15 if comparator.SERIES else 1), comparator.SERIES, comparator.LEVEL)
+    comparator.main(["--series", "--level", "3"])
+    assert made[-1] == (comparator.groups(15), True, 3e-3)
+    comparator.main(["--shared", "--groups", "5"])
+    assert made[-1] == (comparator.groups(5), False, 0.0)
+    comparator.main(["--shared"])
+    assert made[-1] == (comparator.groups(1), False, 0.0)
+    printed = capsys.readouterr().out
+    assert printed.count("threshold_error_mv = ") == 4 and "CPU minutes" in printed
+    with pytest.raises(SystemExit):
+        comparator.main(["--series", "--groups", "5"])
+
+
+def test_series_probe_writes_its_first_deck_with_the_offsets(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+
+    class Started(RecordingSimulator):
+        def __init__(self, deck_name, folder):
+            super().__init__()
+
+    monkeypatch.setattr(comparator, "Simulator", Started)
+    probe = comparator.Probe(str(tmp_path), VDD, 20, series=True, level="median")
+    probe._read = lambda stop: stop
+    probe.run(list(STEPS), [13, 14])
+    text = (tmp_path / "probe.sp").read_text()
+    level = (STEPS[13] + STEPS[14]) / 2
+    assert re.search(rf"^vinp\s+inp_src\s+0\s+dc {0.6 + level / 2:.9f}$", text, re.M)
+    sources = source_lines(text)
+    assert sources["vprobep1"][2] == pytest.approx((STEPS[0] - level) / 2, abs=1e-9)
+    assert sources["vproben14"][2] == pytest.approx((STEPS[13] - level) / 2, abs=1e-9)
+    assert "subadc_probed" in text
+
+    # later cycles alter the sources about the median of the active probes alone
+    probe.run(list(STEPS), [0, 1, 2])
+    alters = [line for line in probe.simulator.lines if line.startswith("alter")]
+    assert alters[0] == f"alter vinp dc = {0.6 + STEPS[1] / 2:.9f}"
+    assert alters[2:] == comparator.offset_alters(STEPS - STEPS[1])
