@@ -454,3 +454,56 @@ moves fastest: 2.53 mV at tt and 2.89 mV at 30 MS/s (sine bench, commit
 2706356, schematic with the extracted rdac). That is the input's slope over
 the 100 ps from PH1E's fall to the hold line's. The comparator bench, with DC
 inputs, cannot see this lag, and the sine run's code distance includes it.
+
+3.17 Series probes on one X pair
+--------------------------------
+
+The comparator bench searches the fifteen thresholds one after another on one
+shared input, which takes 35 to 52 probe cycles a sample. A faster mode,
+built as an option of the bench in commit a81a1b6 and not kept, keeps
+everything on the one X pair and puts each comparator behind
+two ideal sources of its own, xp + e/2 and xn - e/2, so every cycle advances
+all fifteen searches. It did not reproduce the thresholds, so the shared
+input stays.
+
+The check compared the two modes comparator by comparator on the schematic
+with the extracted rdac, at the bench's reltol of 2e-3, with X sampled at 0 in
+the series mode. The table gives the largest shift of a threshold and the cost
+of a sample in user and system time. Without mismatch this is the whole
+signoff sim run, of which the tool itself takes about 0.1 minute, and with
+mismatch it is the bench and ngspice alone.
+
+==========================  ===========  ==============  ==============
+Case                        Worst shift  Probe cycles    CPU minutes
+                                         shared, series  shared, series
+==========================  ===========  ==============  ==============
+tt, no mismatch             3.4 mV       37, 6           4.8, 1.2
+ss_cold, no mismatch        0.6 mV       38, 6           5.1, 1.3
+ff_hot, no mismatch         3.1 mV       35, 6           4.1, 1.3
+tt, mismatch sample 1       3.0 mV       51, 9           6.5, 1.6
+tt, mismatch sample 2       1.7 mV       52, 7           6.7, 1.4
+==========================  ===========  ==============  ==============
+
+The shifts are mostly outwards and grow towards the ends of the ladder. They
+are not numerical: with reltol 1e-4 in both modes the shift at tt without
+mismatch was still up to 2.1 mV, while the shared mode itself moved by at most
+1.3 mV between the two tolerances.
+
+The cause is the other comparators' hold switches. Their channel charge
+reaches X as the hold line falls and depends on the level that each one
+holds. With one shared input they all hold the input under test, while in the
+series mode each holds its own probe. Comparator 13 was searched alone in the
+series mode at ff_hot, on the same netlist, with the others held at fixed
+inputs. With every other comparator at comparator 13's input, its threshold
+came back to 283.9 mV against 283.7 mV with the shared input. With each of
+them 50 mV past its own threshold, on the side it decides with the shared
+input, it stayed at 286.3 mV against 286.7 mV in the series mode, so the other
+comparators' decisions do not matter. The level of X
+hardly matters: sampling X at 290 mV in place of 0 moved fourteen thresholds
+by at most 0.23 mV at tt, though comparator 8 moved by 3.3 mV, which is not
+explained. Sampling X at the median of the active probes gave the same
+thresholds as at 0 within 2 uV at ff_hot. Putting all of e on the positive
+side took comparator 1's held input down to 0.2 V, below the range of its
+input pair, and the search failed. One X pair carries one sum of hold switch
+charge a cycle, so no choice of level gives every comparator the sum it has
+at its own threshold.
