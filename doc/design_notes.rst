@@ -507,3 +507,17 @@ side took comparator 1's held input down to 0.2 V, below the range of its
 input pair, and the search failed. One X pair carries one sum of hold switch
 charge a cycle, so no choice of level gives every comparator the sum it has
 at its own threshold.
+
+3.18 Groups of comparators on their own X pairs
+-----------------------------------------------
+
+An earlier cut of the comparator bench's cost gave each of five groups of
+comparators its own samplers and X pair, so that five searches advanced in
+every cycle (commit b479bb8, kept as the bench's groups option with one group
+as the default). A sample then took 13 or 14 probe cycles in place of 51 or
+52, but the thresholds moved outwards by up to 2.4 mV against those on one X
+pair (tt, mismatch samples 1 and 2), and by 2.1, 1.1 and 2.6 mV without
+mismatch at tt, ss_cold and ff_hot, beyond the bench's 1 mV resolution. A
+comparator's copy of X depends on all that loads X as the hold line falls
+(top plates, tap gates and the other comparators' hold switches), and a
+group's X pair lacks most of it.
