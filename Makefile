@@ -57,11 +57,22 @@ slips:
 rtl-test:
 	bash tests/rtl/basrel_ctrl_tb.sh
 
+# The configurations run side by side, each into its own log, which is printed
+# whole once it ends; any that fails fails the target.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  eval "wait \$$pid_$$name" || status=1; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/signoff_$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

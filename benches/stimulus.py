@@ -86,13 +86,13 @@ def logic_text(value):
     return "{vdd}" if value else "0"
 
 
-def stepped_sources(schedule):
+def stepped_sources(schedule, input_tick=12):
     lines = []
     if any(row.get("vd_span", 0) for row in schedule):
         lines.append(".param span = {ladder_span}")
     for name, sign in (("inp", 1), ("inn", -1)):
         levels = [(0.6 + sign * row["vd"] / 2, sign * row.get("vd_span", 0.0) / 2) for row in schedule]
-        lines += pwl(f"v{name}", f"{name}_src", "0", levels, text=level_text)
+        lines += pwl(f"v{name}", f"{name}_src", "0", levels, start_tick=input_tick, text=level_text)
     lines += ["rinp inp_src inp 50", "rinn inn_src inn 50"]
     digital = {"cal": [row.get("cal", 0) for row in schedule]}
     for bit in range(4):
@@ -125,7 +125,10 @@ POWER_CONVERSIONS = 10
 # bench: (sources, conversions, warm-up conversions)
 BENCHES = {
     "residue": (lambda: stepped_sources(residue_schedule()), len(residue_schedule()), WARMUP),
-    "settle": (lambda: stepped_sources(settle_schedule()), len(settle_schedule()), settle.WARMUP),
+    # The settle cases step their input half a tick into PH1 of the case, since
+    # a 40 ps step at tick 12 couples through the open samplers into X while X
+    # is judged against its tap.
+    "settle": (lambda: stepped_sources(settle_schedule(), input_tick=16.5), len(settle_schedule()), settle.WARMUP),
     "startup": (lambda: stepped_sources(startup_schedule()), len(startup_schedule()), 0),
     "stress": (lambda: stepped_sources(stress_schedule()), len(stress_schedule()), 0),
     "sine": (sine_sources, WARMUP + SINE_CONVERSIONS, WARMUP),

@@ -69,3 +69,12 @@ def test_startup_holds_its_input():
     rows = stimulus.startup_schedule()
     assert rows == [dict(vd=0.1)] * 30
     assert (startup.INPUT, startup.CONVERSIONS) == (0.1, 30)
+
+
+def test_settle_input_steps_inside_the_case_sample_phase():
+    text = stimulus.BENCHES["settle"][0]()
+    plus = text[text.index("vinp inp_src 0 pwl("):]
+    # case 0 (conversion 2) takes its input half a tick after its own PH1 rises
+    assert "+ {tzero+1*tconv+16.5*tclk+40p} {0.6005-0.4375*span}" in plus
+    residue = stimulus.BENCHES["residue"][0]()
+    assert any("*tconv+12*tclk}" in line for line in residue[residue.index("vinp inp_src 0 pwl("):])
