@@ -82,16 +82,17 @@ test: build unit slips rtl-test pending signoff
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ------------------------------------------------------------------------------
-# Each block's shortest bench once at each crossed corner, at 20 MS/s: one
-# signoff sim a bench, which runs the five corners at once, and a failing bench
-# does not stop the next. The figures land in build/crossings/BENCH.log.
+# Each block's shortest bench once at each crossed corner, at 20 MS/s where a
+# bench also has 30 MS/s rows: one signoff sim a bench, which runs the five
+# corners at once, and a failing bench does not stop the next. The figures land
+# in build/crossings/BENCH.log.
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 
 crossings: build
 	mkdir -p build/crossings
-	-$(SIGNOFF) sim crossings/rdac.toml rdac --corner $(CROSSINGS) --at fs_msps=20 > build/crossings/rdac.log 2>&1
-	-$(SIGNOFF) sim crossings/basrel.toml stability --corner $(CROSSINGS) --at fs_msps=20 > build/crossings/stability.log 2>&1
-	-$(SIGNOFF) sim crossings/basrel.toml stress --corner $(CROSSINGS) --at fs_msps=20 > build/crossings/stress.log 2>&1
+	-$(SIGNOFF) sim crossings/rdac.toml rdac --corner $(CROSSINGS) > build/crossings/rdac.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml stability --corner $(CROSSINGS) > build/crossings/stability.log 2>&1
+	-$(SIGNOFF) sim crossings/basrel.toml stress --corner $(CROSSINGS) > build/crossings/stress.log 2>&1
 	-$(SIGNOFF) sim crossings/basrel.toml comparator --corner $(CROSSINGS) --at fs_msps=20 --samples 0 > build/crossings/comparator.log 2>&1
 	-$(SIGNOFF) sim crossings/basrel.toml settle --corner $(CROSSINGS) --at fs_msps=20 > build/crossings/settle.log 2>&1
 	@grep -H "^row" build/crossings/*.log

@@ -521,3 +521,17 @@ mismatch at tt, ss_cold and ff_hot, beyond the bench's 1 mV resolution. A
 comparator's copy of X depends on all that loads X as the hold line falls
 (top plates, tap gates and the other comparators' hold switches), and a
 group's X pair lacks most of it.
+
+3.19 Settle bench input stepping inside the judged window
+---------------------------------------------------------
+
+After the window of section 3.12 was added, the settle bench gave 0.72, 0.81
+and 0.70 mV at tt, ss_cold and ff_hot (settle bench, commit 4d2b381, schematic
+with the extracted rdac), although X sat within a few microvolts of its tap
+4 ns after the decision. The cases change their input at tick 12, inside the
+window, and a 40 ps step of up to 0.5 V a side couples through the open
+samplers into X, which the ladder then pulls back within a nanosecond. The
+largest errors followed the cases whose successor stepped furthest. A band
+limited input moves several hundred times slower, and the sine run covers it.
+The settle cases now step their input half a tick into their own PH1, so the
+judged window holds only the settling after the decision.
