@@ -62,13 +62,20 @@ Worst value of each row at each corner, from the whole signoff run of .ci/run on
 | stage_offset | row | at most 7.5 mV | 2.42 | 1.556 | 2.684 | met | schematic, 3 samples |
 <!-- /RESULTS -->
 
-Every figure above comes from the schematic with estimated wire loads. rdac
-is drawn now, but the stage benches do not simulate its extraction yet, and
-the real-number model is not built yet, so no figure above comes from an
-extracted layout or from the model. Errors are input-referred and
-given after the stage's gain and offset calibration. The datasheet
-(`doc/datasheet.rst`) adds the side figures, the redundancy budget at each
-corner and the plots.
+rdac, the ladder with its tap and calibration gates, is drawn
+(`layout/rdac.py`), and every stage bench and the comparator bench simulate
+its capacitance extraction, with the parallel fingers of each transistor
+merged; `signoff/rdac.toml` judges its DRC, LVS and its own rows on the
+extraction. The other blocks are simulated from their schematics, so each
+stage figure above comes from the schematic with the extracted rdac, and
+x_settle is met there at every corner. The real-number model is not built
+yet, so no figure comes from the model. The power row counts the supply and
+the ladder current; the controller's own power is not in it until its flow
+reports it. Errors are input-referred and given after the stage's gain and
+offset calibration. The datasheet (`doc/datasheet.rst`) adds the side
+figures, the redundancy budget at each corner and the plots, and
+`doc/crossings.rst` gives each block's shortest bench at the five crossed
+corners (`make crossings`).
 
 `signoff` judges the project, and only `SIGNOFF PASS`, the last line of a
 `signoff run`, means signed off. While rows and parts stand in
@@ -88,7 +95,8 @@ into `build/venv` and calls `make test`. After a whole run,
 results and CPU tables and `doc/results.rst`, and `python3 doc/plots.py` redraws
 the datasheet's plots (it needs matplotlib). `make layout` draws rdac into
 `build/gds/rdac.gds`, and `make layout-picture` also redraws
-`doc/rdac_layout.png`.
+`doc/rdac_layout.png`. `make crossings`, outside CI, runs each block's
+shortest bench at the crossed corners into `build/crossings/`.
 
 The project needs these tools, which this machine provides:
 
