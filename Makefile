@@ -77,7 +77,13 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: build unit slips rtl-test pending signoff
+# What CI runs: the build, then the unit tests, the slips, the controller test
+# and the sign-off side by side, each target's output printed whole as it ends
+# (the sign-off ends last), then the pending list. Any that fails fails the
+# target, once all have ended.
+test: build
+	$(MAKE) --no-print-directory -j4 --output-sync=target unit slips rtl-test signoff
+	@$(MAKE) --no-print-directory pending
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
