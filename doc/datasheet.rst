@@ -87,8 +87,8 @@ Tick          Event
 ============  ======================================================================
 0             PH1, PH1E and PH1H rise, X tracks the input, top plates and OTA are
               reset, each comparator copies X and its two taps
-7             PH1E falls and freezes the charge on Cs, the hold line falls about
-              75 ps later, and the samplers open 130 to 190 ps after that
+7             PH1E falls and freezes the charge on Cs, the hold line falls 75 to
+              162 ps later, and the samplers open at least 174 ps after that
 7.5           PH2 and STROBE rise
 decision      SEL and BOOST are enabled when all 15 comparators are done
 9             timeout, undecided comparators read as 0
@@ -148,13 +148,19 @@ the xn switches and the xn line below it, drawn as mirror images.
 The list ``signoff/pending`` holds every row not met yet and every part not
 built yet, each with its reason. At the run named in section 6 these were:
 
-- X settling (x_settle) misses 0.25 mV by a factor of about 20, because the
-  comparators leave X up to 125 mV low in common mode and the common mode of
-  the summing nodes and taps then settles slowly. rdac is not drawn yet.
-- The comparator threshold error is 24.4 mV in one of the three mismatch
-  samples at ss_cold, over the project's 20 mV budget, on comparator 1 at the
-  end of the ladder. It meets the specification's 25 mV at tt (18.2 mV worst
-  of 30 samples), and is 21.9 mV at 30 MS/s.
+- The project's comparator budget (comparator_threshold_tight, 20 mV) is
+  missed by 0.33 mV: 20.33 mV in one of the 30 mismatch samples at tt, on end
+  comparator 15, and 19.31 mV in another, on comparator 2. The locked row
+  (25 mV) is met with the same samples, and the extreme corners' three
+  samples each give at most 14.03 mV. The errors of the end comparators lean
+  outwards, as they do without mismatch at the crossed corners ("Basrel at
+  the crossed corners", section 2.4).
 - The real-number model, with SNDR, SFDR and model agreement, the
-  self-checking controller bench, the controller's OpenROAD flow, the layout
-  of rdac and the four planted faults are not built yet.
+  self-checking controller bench around it, the controller's OpenROAD flow,
+  and the two planted faults that need them (one that moves a figure of the
+  model, one in the logic) are not built yet.
+- The whole CI run takes 100 minutes on eight cores, over the 60-minute
+  ceiling (design notes, section 3.20).
+
+Every other row of section 6 is met at every corner where it applies, on the
+schematic with the extracted rdac, and rdac's own rows on its extraction.

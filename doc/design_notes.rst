@@ -202,6 +202,22 @@ plate to the input whenever PH1S is high, so the plate starts from the input
 level. The worst pair is then 1.568 V at that corner and 1.549 V at ff_hot,
 against 1.5645 V before (stress bench, schematic with the extracted rdac).
 
+1.17 End comparators over the project's budget at tt
+----------------------------------------------------
+
+With the held inputs and the doubled end pairs, the 30 mismatch samples at tt
+give 20.33 mV worst (sample 23, comparator 15) and 19.31 mV next (sample 12,
+comparator 2), over the project's 20 mV budget and within the
+specification's 25 mV (comparator bench, CI run of commit a9eccde, schematic
+with the extracted rdac). The three samples at each of ss_cold and ff_hot give
+at most 14.03 mV, so the doubled pairs did mend the corner case of section
+1.8. In sample 23 the other end leans outwards too (comparator 1 at
+-15.1 mV), and without mismatch the end thresholds lie 2.5 to 5.8 mV
+outside their tap differences at the crossed corners ("Basrel at the crossed
+corners", section 2.4): an outward shift of a few millivolts adds to the
+mismatch at the ends. Its cause was not found in this revision, and the row
+stays in the pending list with its figure.
+
 2. Controller
 =============
 
@@ -381,9 +397,13 @@ the source from the gate and ladder sweeps (156 plus 118 Ohm at tap 9 at
 ss_cold), the OTA from the stability bench (2.6 GHz from its gain at 10 MHz)
 and the time from the last decision to the gate from the settle bench
 (1.26, 1.94 and 0.87 ns at tt, ss_cold and ff_hot). For a 56 mV step it
-predicts 0.027, 0.138 and 0.015 mV at decision + 6 ns. The settle bench's
-figures at each corner are in the results tables; it measures less than the
-model, which has no second pole in the OTA and counts the whole step.
+predicts 0.027, 0.138 and 0.015 mV at decision + 6 ns. The settle bench
+gives 0.085, 0.101 and 0.081 mV (commit eea2ebd, schematic with the extracted
+rdac): more than the model at tt and ff_hot and less at ss_cold. The bench
+judges the largest distance from decision + 6 ns until 0.5 ns before PH2
+falls over fourteen cases, in-range residues with the OTA in the loop among
+them (section 3.12), so ringing and the tap's own movement count; the model
+judges one 56 mV step at decision + 6 ns and has no second pole in the OTA.
 
 3.11 Controller image cannot be reset
 -------------------------------------
@@ -535,3 +555,33 @@ largest errors followed the cases whose successor stepped furthest. A band
 limited input moves several hundred times slower, and the sine run covers it.
 The settle cases now step their input half a tick into their own PH1, so the
 judged window holds only the settling after the decision.
+
+3.20 Sign-off time over its ceiling
+-----------------------------------
+
+The whole .ci/run took 100 minutes (6025 s) on eight cores on a fresh clone
+of commit a9eccde, against a 60-minute ceiling and a 30-minute aim; an
+earlier run, of commit 2706356, was stopped at CI's 120 minutes. On this
+machine one comparator sample alone takes 4.5 minutes (about 54 probe cycles
+of about 130 timepoints and 600 Newton iterations each), a conversion of the whole stage about 11 s of one core
+alone, and eight runs at once each run about 1.2 times slower. The rows fix
+the runs: 66 comparator samples, which take half of the CPU time, four sine
+runs of 102 conversions, twelve residue runs of 39 conversions and four
+settle runs at reltol 1e-5 (the README's CPU table gives each bench). The
+sine run at 30 MS/s starts only after the 30 MS/s comparator samples, 73
+minutes in, and the run ends about 27 minutes after it starts.
+
+Three attempts on the comparator bench are recorded. Five groups of
+comparators on their own X pairs (section 3.18, commit b479bb8) needed 13 or
+14 probe cycles in place of 51 or 52 but moved thresholds by up to 2.4 mV.
+Series probes on the one X pair (section 3.17, commit a81a1b6) cut the CPU
+time of a sample to a quarter but moved thresholds by up to 3.4 mV. Looser
+tolerances are spent: the deck runs at reltol 2e-3, where the thresholds lie
+within 1.5 mV of those at 1e-4, and in the stage decks the trapezoidal rule,
+a larger chgtol or a larger xtrtol moved residues by 0.05 to 0.4 mV on the
+first cut. The OTA and the select bank are already left out of the
+comparator deck. A cycle's timepoints sit at its three edges (PH1's rise,
+the hold line's and samplers' fall, and the decisions), and every probe
+needs all of them, so the remaining cut would be fewer devices on X as the
+hold line falls, which is what moved the thresholds in the first two
+attempts. The ceiling stays missed and stands in the pending list.

@@ -344,9 +344,10 @@ DR31).
      - moderate
      - The comparators see X later than Cs froze it, by the PH1E-to-PH1S gap
        and the bus lag.
-     - The copies are taken while the samplers hold X to the input, within
-       about 40 to 60 ps of the top plates opening, so the gap to PH1S no
-       longer counts.
+     - The copies are taken while the samplers hold X to the input, 103, 162
+       and 75 ps after the top plates open at tt, ss_cold and ff_hot (sine
+       bench, hold_lead_ps, commit eea2ebd), so the gap to PH1S no longer
+       counts. The held copy then lags X by up to 2.44 mV at tt.
      - Sine bench prints held_lag_mv and hold_lead_ps; row phase_order
    * - DR21
      - moderate
@@ -376,9 +377,12 @@ DR31).
      - moderate
      - While X floats before the select the feedback factor rises, and the
        phase margin falls.
-     - Measured as a side figure: 59.9 degrees at tt with the select off
-       against 66.4 with it on. The row keeps the amplifying configuration
-       with the DAC connected, in which the residue forms.
+     - Measured as a side figure: 59.2, 59.5 and 59.9 degrees at tt,
+       ss_cold and ff_hot with the select off, against 66.3, 68.8 and 65.5
+       with it on (stability bench, CI run of commit a9eccde), and 56.3
+       degrees off at the crossed corner ff_cold_high ("Basrel at the
+       crossed corners", section 2.2). The row keeps the amplifying
+       configuration with the DAC connected, in which the residue forms.
      - Stability bench prints dm_margin_floating_deg
    * - DR25
      - moderate

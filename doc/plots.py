@@ -45,7 +45,7 @@ def sine_residue():
     axis.axhline(-500, color="grey", linewidth=0.8)
     axis.set_xlabel("sampled input, differential (mV)")
     axis.set_ylabel("residue, differential (mV)")
-    axis.set_title("Residue over the sine run (schematic)")
+    axis.set_title("Residue over the sine run\n(schematic with the extracted rdac)", fontsize=10)
     axis.legend(loc="lower right")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "residue_sine.png"), dpi=110)
@@ -71,14 +71,14 @@ def static_error():
     axis.axhline(-0.49, color="grey", linewidth=0.8)
     axis.set_xlabel("DC input, differential (mV)")
     axis.set_ylabel("error after calibration (mV)")
-    axis.set_title("Static residue error, input-referred (schematic)")
+    axis.set_title("Static residue error, input-referred\n(schematic with the extracted rdac)", fontsize=10)
     axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "static_error.png"), dpi=110)
 
 
 def thresholds():
-    pattern = re.compile(r"# comparator\s+(\d+):\s+([+-][0-9.]+) mV")
+    pattern = re.compile(r"# comparator\s+(\d+):.*?, error\s+([+-][0-9.]+) mV")
     errors = []
     for folder in sorted(os.listdir(os.path.join(RUNS, "comparator"))):
         if not folder.startswith("tt_sample") or "fs_msps" in folder:
@@ -91,7 +91,7 @@ def thresholds():
     axis.hist(errors, bins=30, color="C0")
     axis.set_xlabel("threshold error (mV)")
     axis.set_ylabel("comparators")
-    axis.set_title(f"Comparator threshold error, tt, {len(errors) // 15} mismatch samples (schematic)")
+    axis.set_title(f"Comparator threshold error, tt, {len(errors) // 15} mismatch samples\n(schematic with the extracted rdac)", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "thresholds.png"), dpi=110)
 
