@@ -91,11 +91,12 @@ corners (`make crossings`).
 
 `make` builds what the benches need and runs the sine bench at the typical
 corner (`signoff sim`), printing its figures. `make test` is what CI runs: it
-builds everything from source, runs the unit tests of the measurement code,
-checks that they fail on each one-line slip of `tests/cases/measure_slips.txt`
-(`make slips`, which applies every slip to a copy of the tree), runs the
-controller testbench, then `signoff run` whole on each configuration in
-`signoff/`, and prints the pending list. `.ci/run` installs the Python packages
+builds everything from source, then, side by side, runs the unit tests of the
+measurement code, checks that they fail on each one-line slip of
+`tests/cases/measure_slips.txt` (`make slips`, which applies every slip to a
+copy of the tree), runs the controller testbench and runs `signoff run` whole
+on each configuration in `signoff/`, printing each one's output once it ends,
+and then prints the pending list. `.ci/run` installs the Python packages
 into `build/venv` and calls `make test`. After a whole run,
 `python3 doc/results.py build/signoff/basrel/spec "RUN NAME"` rewrites the
 results and CPU tables and `doc/results.rst`, and `python3 doc/plots.py` redraws
