@@ -215,8 +215,19 @@ at most 14.03 mV, so the doubled pairs did mend the corner case of section
 -15.1 mV), and without mismatch the end thresholds lie 2.5 to 5.8 mV
 outside their tap differences at the crossed corners ("Basrel at the crossed
 corners", section 2.4): an outward shift of a few millivolts adds to the
-mismatch at the ends. Its cause was not found in this revision, and the row
-stays in the pending list with its figure.
+mismatch at the ends. At tt without mismatch the shift is 4.81 mV at
+comparator 1 and 4.34 mV at comparator 15, about 1.1% of the threshold
+(comparator bench, commit d9d5c7f), against 1.4 mV worst when section 1.12
+was written. Three runs at tt without mismatch, each on a copy of the tree
+with one change, point at the hold line's timing: with the schematic rdac in
+place of the extracted one the worst is 5.06 mV, without the sampler's xpre
+4.46 mV, and with the hold line's two-stage driver of before commit 7f9c392
+(which moved the hold 40 to 100 ps later, to take the copies nearer the
+charge on Cs) 1.10 mV. The later hold brings back the linear part of section
+1.12. Going back trades it against the held lag on a fast input (section
+3.16), and neither way was carried into the product in this revision, since
+each change needs a whole sign-off run to show that every other row still
+holds. The row stays in the pending list with its figure.
 
 2. Controller
 =============
