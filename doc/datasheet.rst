@@ -153,8 +153,9 @@ built yet, each with its reason. At the run named in section 6 these were:
   comparator 15, and 19.31 mV in another, on comparator 2. The locked row
   (25 mV) is met with the same samples, and the extreme corners' three
   samples each give at most 14.03 mV. The errors of the end comparators lean
-  outwards, as they do without mismatch at the crossed corners ("Basrel at
-  the crossed corners", section 2.4).
+  outwards, as they do without mismatch at tt (4.8 mV at comparator 1) and
+  at the crossed corners ("Basrel at the crossed corners", section 2.4); the
+  shift came with the later hold line (design notes, section 1.17).
 - The real-number model, with SNDR, SFDR and model agreement, the
   self-checking controller bench around it, the controller's OpenROAD flow,
   and the two planted faults that need them (one that moves a figure of the

@@ -222,7 +222,7 @@ was written. Three runs at tt without mismatch, each on a copy of the tree
 with one change, point at the hold line's timing: with the schematic rdac in
 place of the extracted one the worst is 5.06 mV, without the sampler's xpre
 4.46 mV, and with the hold line's two-stage driver of before commit 7f9c392
-(which moved the hold 40 to 100 ps later, to take the copies nearer the
+(which made the hold fall about 35 to 100 ps later, to take the copies nearer the
 charge on Cs) 1.10 mV. The later hold brings back the linear part of section
 1.12. Going back trades it against the held lag on a fast input (section
 3.16), and neither way was carried into the product in this revision, since
