@@ -194,5 +194,6 @@ were mended before the figures of section 2 were taken:
   begin further from the settled state than at the CI corners. The settle and
   stress figures above come from such starts.
 - The comparator errors without mismatch grow in proportion to the threshold
-  (section 2.4), most at 85 C, as a gain error of about 1.4% would. Its
-  cause was not looked into further.
+  (section 2.4), most at 85 C, as a gain error of about 1.4% would. At tt the
+  same shift came with the later hold line (design notes, section 1.17); the
+  crossed corners were not run again with the earlier one.
