@@ -224,10 +224,16 @@ place of the extracted one the worst is 5.06 mV, without the sampler's xpre
 4.46 mV, and with the hold line's two-stage driver of before commit 7f9c392
 (which made the hold fall about 35 to 100 ps later, to take the copies nearer the
 charge on Cs) 1.10 mV. The later hold brings back the linear part of section
-1.12. Going back trades it against the held lag on a fast input (section
-3.16), and neither way was carried into the product in this revision, since
-each change needs a whole sign-off run to show that every other row still
-holds. The row stays in the pending list with its figure.
+1.12. On the same copy with the two-stage driver, the 30 mismatch samples at
+tt give 15.94 mV worst (comparator bench), and the sine run at tt gives a
+code distance of 33.08 mV, a held lag of 1.85 mV, a hold lead of 34 ps and a
+phase gap of 245 ps (sine bench), against 32.51 mV, 2.44 mV, 103 ps and
+174 ps with the four-stage driver. So the earlier hold is no worse at tt on
+the figures that the later one was meant to improve. It was not carried into
+the product in this revision: the calibration gates are timed from the hold
+line (section 1.14), and the change needs a whole sign-off run at every
+corner, which did not fit. The row stays in the pending list with its
+figure.
 
 2. Controller
 =============
