@@ -219,7 +219,8 @@ mismatch at the ends. At tt without mismatch the shift is 4.81 mV at
 comparator 1 and 4.34 mV at comparator 15, about 1.1% of the threshold
 (comparator bench, commit d9d5c7f), against 1.4 mV worst when section 1.12
 was written. Three runs at tt without mismatch, each on a copy of the tree
-with one change, point at the hold line's timing: with the schematic rdac in
+at commit d9d5c7f with one change (schematic with the extracted rdac unless
+said), point at the hold line's timing: with the schematic rdac in
 place of the extracted one the worst is 5.06 mV, without the sampler's xpre
 4.46 mV, and with the hold line's two-stage driver of before commit 7f9c392
 (which made the hold fall about 35 to 100 ps later, to take the copies nearer the
