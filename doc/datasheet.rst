@@ -10,9 +10,10 @@ Basrel first stage, IHP SG13G2
 ==============
 
 Basrel is the first stage of a 10-bit, 20 MS/s pipelined ADC. It samples a
-1 Vpp differential input at 0.6 V common mode with bootstrapped switches,
-resolves a 4-bit code with one bit of redundancy in fifteen StrongArm
-comparators, and returns the residue amplified by 8 to the back end.
+differential input at 0.6 V common mode, whose full scale is plus or minus the
+ladder span (section 2), with bootstrapped switches, resolves a 4-bit code with
+one bit of redundancy in fifteen StrongArm comparators, and returns the residue
+amplified by 8 to the back end.
 
 The DAC is a precharged resistor ladder. Node X, the bottom plate of the
 sampling capacitor Cs, holds the sampled input when the sampler opens. When the
@@ -45,8 +46,15 @@ The top cell ``basrel`` (circuit/basrel.spice) has these ports.
 ==================  =========  ==============================================================
 Port                Direction  Description
 ==================  =========  ==============================================================
-INP, INN            input      Analog input, 0.35 to 0.85 V each
-VREFP, VREFN        input      Ladder ends, 0.85 V and 0.35 V
+INP, INN            input      Analog input at 0.6 V common mode. Full scale is plus or
+                               minus the ladder span, differential: +/-0.5 V (1 Vpp) with
+                               the ladder ends at 0.85 V and 0.35 V, and +/-450.6 mV to
+                               +/-458.0 mV (residue.span_mv, section 6) with the references
+                               through 20 Ohm each, as in section 3, where a 1 Vpp input
+                               takes the end codes' residue past +/-0.5 V.
+VREFP, VREFN        input      Ladder ends, 0.85 V and 0.35 V at the pins. The ladder
+                               draws about 1.1 mA, so a source resistance narrows the
+                               span and the full scale with it.
 IBIAS               input      Bias current, 20 uA into the cell
 CLK                 input      Clock at 16 x fs
 RST_N               input      Reset, active low
@@ -99,8 +107,11 @@ decision      SEL and BOOST are enabled when all 15 comparators are done
 ==============
 
 In calibration mode the controller forces CAL_CODE onto the tap selects, and
-CAL_LEVEL closes on-chip gates that put tap differences of 0, +/-31.25 mV
-and +/-62.5 mV onto X during PH1, so no comparator decides and no external source is needed.
+CAL_LEVEL closes on-chip gates that put tap differences of 0 and of one and
+two segments of the span either way of mid-scale onto X during PH1, so no
+comparator decides and no external source is needed. The levels are
++/-31.25 mV and +/-62.5 mV only with the ladder ends at 0.85 V and 0.35 V at
+the pins, and they shrink with the span.
 One gain and one offset are fitted by least squares to the five residues. Each
 conversion is then corrected as Vdac(code) + (residue - offset) / gain, with
 Vdac uniform between the measured ends of the ladder, so ladder

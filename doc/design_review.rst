@@ -363,8 +363,9 @@ DR31).
      - With 20 Ohm references the 400 Ohm ladder spans 0.455 V, so a 1 Vpp
        input clips at the top codes.
      - The full scale is the measured span (plan, section 2). The datasheet
-       states it with the reference current and source resistance; a
-       larger ladder would cost X settling.
+       gives the ladder current (about 1.1 mA) and the full scale with the
+       ladder ends at the pins (+/-0.5 V) and through 20 Ohm references
+       (+/-450.6 to +/-458.0 mV). A larger ladder would cost X settling.
      - Datasheet; sine rows at -1 dBFS
    * - DR23
      - moderate

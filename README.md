@@ -1,14 +1,16 @@
 # Basrel
 
-Basrel is the first stage of a 10-bit, 20 MS/s pipelined ADC in IHP SG13G2.
-It samples a 1 Vpp differential input at 0.6 V common mode with bootstrapped
-switches, resolves a 4-bit code with one bit of redundancy in fifteen StrongArm
-comparators, and returns the residue amplified by 8. Its DAC is a precharged
-resistor ladder: node X, the bottom plate of the sampling capacitor, holds the
-sampled input, so when one transmission gate a side closes, the ladder only
-settles the difference between the input and its tap. Calibration fits one gain
-and one offset from five levels that the ladder itself applies (CAL_LEVEL), so
-errors are stated in units of the stage's own span.
+Basrel is the first stage of a 10-bit, 20 MS/s pipelined ADC in IHP SG13G2. It
+samples a 1 Vpp differential input at 0.6 V common mode (the full scale with
+the ladder ends at 0.85 V and 0.35 V at the pins, narrower through a reference
+source resistance) with bootstrapped switches, resolves a 4-bit code with one
+bit of redundancy in fifteen StrongArm comparators, and returns the residue
+amplified by 8. Its DAC is a precharged resistor ladder: node X, the bottom
+plate of the sampling capacitor, holds the sampled input, so when one
+transmission gate a side closes, the ladder only settles the difference
+between the input and its tap. Calibration fits one gain and one offset from
+five levels that the ladder itself applies (CAL_LEVEL), so errors are stated
+in units of the stage's own span.
 
 ```
             PH1S (boot)       X_p/X_n                 PH2
