@@ -362,10 +362,10 @@ DR31).
      - moderate
      - With 20 Ohm references the 400 Ohm ladder spans 0.455 V, so a 1 Vpp
        input clips at the top codes.
-     - The full scale is the measured span (plan, section 2). The datasheet
-       gives the ladder current (about 1.1 mA) and the full scale with the
-       ladder ends at the pins (+/-0.5 V) and through 20 Ohm references
-       (+/-450.6 to +/-458.0 mV). A larger ladder would cost X settling.
+     - The full scale is the measured span (plan, section 2). The datasheet's
+       ports table gives the ladder current and the full scale both with the
+       ladder ends at the pins and through 20 Ohm references. A larger ladder
+       would cost X settling.
      - Datasheet; sine rows at -1 dBFS
    * - DR23
      - moderate
